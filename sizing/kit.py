@@ -1,0 +1,121 @@
+"""Kit and corner lookup for the sizing sweeps."""
+
+import os
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+CORNERS = {
+    "typical": {"process": "tt", "vdd": 1.2, "vddio": 3.3, "temp": 27, "res": "typ", "cap": "typ"},
+    "slow_cold": {"process": "ss", "vdd": 1.08, "vddio": 3.6, "temp": -40, "res": "wcs", "cap": "wcs"},
+    "fast_hot": {"process": "ff", "vdd": 1.32, "vddio": 3.6, "temp": 125, "res": "bcs", "cap": "bcs"},
+}
+
+DEVICES = {
+    "sg13_lv_nmos": {"library": "cornerMOSlv.lib", "polarity": 1},
+    "sg13_lv_pmos": {"library": "cornerMOSlv.lib", "polarity": -1},
+    "sg13_hv_nmos": {"library": "cornerMOShv.lib", "polarity": 1},
+    "sg13_hv_pmos": {"library": "cornerMOShv.lib", "polarity": -1},
+}
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def model_dir(kit=KIT, pdk_root=None):
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so the kit's models can't be found")
+    if kit != KIT:
+        raise KitError(f"kit {kit!r} is not supported (only {KIT})")
+    path = Path(root) / kit / "libs.tech" / "ngspice" / "models"
+    if not (path / "cornerMOSlv.lib").is_file():
+        raise KitError(f"no {kit} models under {path}")
+    return path
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise KitError(f"no corner {name!r} (known: {', '.join(CORNERS)})")
+    return CORNERS[name]
+
+
+def device(name):
+    if name not in DEVICES:
+        raise KitError(f"no device {name!r} (known: {', '.join(DEVICES)})")
+    return DEVICES[name]
+
+
+def header(kit, corner_name, pdk_root=None, seed=None):
+    """Model, temperature and supply lines of a deck at one corner, with mismatch when seeded."""
+    models = model_dir(kit, pdk_root)
+    setting = corner(corner_name)
+    suffix = "_mismatch" if seed is not None else ""
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{setting['process']}{suffix}",
+        f".lib {models}/cornerMOShv.lib mos_{setting['process']}{suffix}",
+        f".lib {models}/cornerRES.lib res_{setting['res']}{suffix}",
+        f".lib {models}/cornerCAP.lib cap_{setting['cap']}{suffix}",
+        f".temp {setting['temp']}",
+        f".param vdd={setting['vdd']}",
+        f".param vddio={setting['vddio']}",
+        ".option reltol=1e-4",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines)
+
+
+def spiceinit(kit=KIT, pdk_root=None):
+    models = model_dir(kit, pdk_root)
+    osdi = models.parent / "osdi"
+    lines = [f"osdi {osdi / name}" for name in ("psp103.osdi", "r3_cmc.osdi")]
+    return "\n".join(["set num_threads=1", *lines]) + "\n"
+
+
+def run_ngspice(deck, spiceinit, outputs, timeout=300):
+    """Run one deck on one thread in a folder of its own; return the named output files' text.
+
+    The folder is removed after a clean run and kept, with its log, after a failed one.
+    """
+    if shutil.which("ngspice") is None:
+        raise KitError("ngspice is not on PATH")
+    folder = Path(tempfile.mkdtemp(prefix="sizing-"))
+    (folder / ".spiceinit").write_text(spiceinit)
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", "run.sp"],
+        cwd=folder,
+        capture_output=True,
+        text=True,
+        timeout=timeout,
+    )
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if result.returncode != 0 or missing:
+        raise RuntimeError(f"ngspice failed in {folder} (missing {missing}): see run.log")
+    texts = {name: (folder / name).read_text() for name in outputs}
+    shutil.rmtree(folder)
+    return texts
+
+
+def read_columns(text, names):
+    """Read ngspice wrdata text into named columns (wrdata repeats the scale)."""
+    fields = text.split()
+    if not fields:
+        raise ValueError("the sweep output is empty")
+    try:
+        numbers = [float(value) for value in fields]
+    except ValueError as error:
+        raise ValueError(f"the sweep output holds a value that is not a number: {error}") from None
+    width = 2 * len(names)
+    if len(numbers) % width:
+        raise ValueError(f"the sweep output does not hold {len(names)} scale-value pairs a row")
+    rows = [numbers[i : i + width] for i in range(0, len(numbers), width)]
+    columns = {name: [row[2 * k + 1] for row in rows] for k, name in enumerate(names)}
+    columns["scale"] = [row[0] for row in rows]
+    return columns

@@ -1,0 +1,456 @@
+#!/usr/bin/env python3
+"""SOPHY bench measurements"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# trip points are read this long before each flag edge
+READ_BEFORE_S = 1e-6
+
+# fixed answers of the tap range sweep (2.842 x 9/44 and the highest falling trip plus widest width)
+ASSERT_AT_OR_BELOW_V = 0.5813
+RELEASE_AT_OR_ABOVE_V = 0.6251
+
+# lowest allowed falling trip, below which a rising ramp must keep the flag asserted
+LOWEST_TRIP_V = 2.842
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_wave(path, names):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale; check its columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path.name} holds fewer than two points")
+    header = lines[0]
+    expected = ["time", *names]
+    if header != expected:
+        raise MeasureError(f"{path.name} has columns {header}, expected {expected}")
+    columns = {name: [] for name in expected}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(expected):
+            raise MeasureError(f"{path.name} line {number} has {len(fields)} fields")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numeric") from None
+        if any(math.isnan(value) for value in values):
+            raise MeasureError(f"{path.name} line {number} holds NaN")
+        for name, value in zip(expected, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path.name} time does not increase")
+    return columns
+
+
+def crossings(time, values, level, direction):
+    """Times at which values cross level, rising or falling, by linear interpolation."""
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction must be rise or fall, not {direction!r}")
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if direction == "rise" and before < level <= after or direction == "fall" and before > level >= after:
+            share = (level - before) / (after - before)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def at(time, values, when):
+    """Value at one time, by linear interpolation."""
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"time {when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            span = time[index] - time[index - 1]
+            share = (when - time[index - 1]) / span if span > 0 else 0.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def window(time, values, start, stop):
+    return [value for moment, value in zip(time, values) if start <= moment <= stop]
+
+
+def one_edge_each(time, flag, threshold):
+    """The single falling and single rising flag edge; any other count fails."""
+    falls = crossings(time, flag, threshold, "fall")
+    rises = crossings(time, flag, threshold, "rise")
+    if len(falls) != 1 or len(rises) != 1:
+        raise MeasureError(f"expected exactly one falling and one rising flag edge, got {len(falls)} and {len(rises)}")
+    return falls[0], rises[0]
+
+
+# figures
+
+def trip(wave, vdd, vref=0.6):
+    """Falling trip at VDDIO, and width, midpoint and kick at the tap."""
+    time, flag, tap = wave["time"], wave["bor_n"], wave["tap"]
+    fall, rise = one_edge_each(time, flag, vdd / 2)
+    if rise < fall:
+        raise MeasureError("the flag rose before it fell: the ramp did not start above the rising trip")
+    tap_fall = at(time, tap, fall - READ_BEFORE_S)
+    tap_rise = at(time, tap, rise - READ_BEFORE_S)
+    if tap_rise <= tap_fall:
+        raise MeasureError(f"rising trip {tap_rise:.5f} V is not above falling trip {tap_fall:.5f} V")
+    return {
+        "fall_v": at(time, wave["vddio"], fall),
+        "width_mv": 1e3 * (tap_rise - tap_fall),
+        "midpoint_mv": 1e3 * ((tap_rise + tap_fall) / 2 - vref),
+        "kick_mv": max(kick(time, tap, fall), kick(time, tap, rise)),
+    }
+
+
+def kick(time, tap, edge, fit_span=2e-6, look_before=1e-6, look_after=2e-6):
+    """Largest departure of the tap from its ramp around a flag edge, in mV."""
+    start = edge - look_before - fit_span
+    points = [(moment, value) for moment, value in zip(time, tap) if start <= moment <= edge - look_before]
+    if len(points) < 2:
+        raise MeasureError("too few points before the edge to fit the tap ramp")
+    mean_t = sum(moment for moment, _ in points) / len(points)
+    mean_v = sum(value for _, value in points) / len(points)
+    spread = sum((moment - mean_t) ** 2 for moment, _ in points)
+    slope = sum((moment - mean_t) * (value - mean_v) for moment, value in points) / spread if spread else 0.0
+    worst = 0.0
+    for moment, value in zip(time, tap):
+        if edge - look_before <= moment <= edge + look_after:
+            worst = max(worst, abs(value - (mean_v + slope * (moment - mean_t))))
+    return 1e3 * worst
+
+
+def response(wave, vdd):
+    """Delay from the middle of the VDDIO step to the flag's falling edge, in ns."""
+    time, vddio, flag = wave["time"], wave["vddio"], wave["bor_n"]
+    rates = [(vddio[i] - vddio[i - 1]) / (time[i] - time[i - 1]) for i in range(1, len(time))]
+    steepest = min(range(len(rates)), key=lambda i: rates[i])
+    if rates[steepest] > -1e3:
+        raise MeasureError("no falling VDDIO step found")
+    before = at(time, vddio, max(time[0], time[steepest] - 50e-9))
+    after = at(time, vddio, min(time[-1], time[steepest + 1] + 50e-9))
+    middle = crossings(time, vddio, (before + after) / 2, "fall")
+    if not middle:
+        raise MeasureError("the VDDIO step has no middle crossing")
+    step = min(middle, key=lambda moment: abs(moment - time[steepest]))
+    if at(time, flag, step) < 0.9 * vdd:
+        raise MeasureError("the flag was not released before the step, so no edge is timed")
+    edges = [moment for moment in crossings(time, flag, vdd / 2, "fall") if moment > step]
+    if not edges:
+        raise MeasureError("the flag did not fall after the step")
+    if any(moment > step for moment in crossings(time, flag, vdd / 2, "rise")):
+        raise MeasureError("the flag rose again after the step")
+    return {"delay_ns": 1e9 * (edges[0] - step)}
+
+
+def count_edges(wave, vdd):
+    time, flag = wave["time"], wave["bor_n"]
+    return len(crossings(time, flag, vdd / 2, "rise")) + len(crossings(time, flag, vdd / 2, "fall"))
+
+
+def worst_count(counts, wanted):
+    """The count farthest from the wanted one (the larger on a tie)."""
+    if not counts:
+        raise MeasureError("no edge counts")
+    return max(counts, key=lambda count: (abs(count - wanted), count))
+
+
+def ripple(waves, vdd):
+    counts = {name: count_edges(wave, vdd) for name, wave in waves.items()}
+    figures = {f"edges_{name}": count for name, count in counts.items()}
+    figures["edges"] = worst_count(list(counts.values()), 2)
+    return figures
+
+
+def taprange(wave, vdd):
+    """Time the flag is wrong where its answer is fixed, in us."""
+    time, tap, flag = wave["time"], wave["tap"], wave["bor_n"]
+    wrong = 0.0
+    for index in range(1, len(time)):
+        middle_tap = (tap[index] + tap[index - 1]) / 2
+        middle_flag = (flag[index] + flag[index - 1]) / 2
+        if middle_tap <= ASSERT_AT_OR_BELOW_V and middle_flag >= vdd / 2:
+            wrong += time[index] - time[index - 1]
+        elif middle_tap >= RELEASE_AT_OR_ABOVE_V and middle_flag <= vdd / 2:
+            wrong += time[index] - time[index - 1]
+    if max(tap) < RELEASE_AT_OR_ABOVE_V or min(tap) > ASSERT_AT_OR_BELOW_V:
+        raise MeasureError("the tap sweep did not reach both fixed regions")
+    return {"wrong_us": 1e6 * wrong}
+
+
+def enable(wave, vdd):
+    """Ready time at a healthy VDDIO, and the flag while disabled and while low."""
+    time = wave["time"]
+    starts = crossings(time, wave["en"], vdd / 2, "rise")
+    if len(starts) != 1:
+        raise MeasureError(f"expected one enable edge, got {len(starts)}")
+    start = starts[0]
+    healthy = wave["bor_n"]
+    if healthy[-1] < 0.9 * vdd:
+        raise MeasureError("the flag was never released at the healthy VDDIO")
+    rises = [moment for moment in crossings(time, healthy, vdd / 2, "rise") if moment > start]
+    if not rises:
+        raise MeasureError("no release after enable")
+    low = window(time, wave["bor_n_low"], start, time[-1])
+    off = window(time, healthy, 0, start) + window(time, wave["bor_n_low"], 0, start)
+    return {
+        "ready_ns": 1e9 * (rises[-1] - start),
+        "low_flag_v": max(low),
+        "off_flag_v": max(off),
+    }
+
+
+def powerup(wave, vdd):
+    """Highest flag level before its release on a rising VDDIO ramp."""
+    time, vddio, flag = wave["time"], wave["vddio"], wave["bor_n"]
+    if flag[-1] < 0.9 * vdd:
+        raise MeasureError("the flag was not released at the top of the ramp")
+    rises = crossings(time, flag, vdd / 2, "rise")
+    if not rises:
+        raise MeasureError("the flag was released from the start")
+    release = rises[-1]
+    if at(time, vddio, release) < LOWEST_TRIP_V:
+        return {"glitch_v": max(flag)}
+    return {"glitch_v": max(window(time, flag, time[0], release - READ_BEFORE_S))}
+
+
+def read_schedule(path):
+    """Windows of fixed flag answers: lines 'expect START STOP low|high'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    windows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 4 or fields[0] != "expect" or fields[3] not in ("low", "high"):
+            raise MeasureError(f"unparsed schedule line: {line!r}")
+        try:
+            start, stop = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise MeasureError(f"unparsed schedule line: {line!r}") from None
+        if stop <= start:
+            raise MeasureError(f"empty schedule window: {line!r}")
+        windows.append((start, stop, fields[3]))
+    if not windows:
+        raise MeasureError(f"{path.name} holds no windows")
+    return windows
+
+
+def function(wave, vdd, windows, step=0.5e-6):
+    """Wrong flag states, checked every half microsecond inside each fixed window."""
+    time, flag = wave["time"], wave["bor_n"]
+    errors = 0
+    checks = 0
+    for start, stop, expected in windows:
+        moment = start
+        while moment <= stop + 1e-12:
+            level = at(time, flag, moment)
+            wrong = level > 0.2 * vdd if expected == "low" else level < 0.8 * vdd
+            errors += wrong
+            checks += 1
+            moment += step
+    return {"errors": errors, "checks": checks}
+
+
+# operating points of the stress states
+
+def read_raw(path):
+    """Read an ASCII ngspice raw file into named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path.name} is not an ASCII raw file") from None
+    names = [lines[start + k].split()[1].lower() for k in range(count)]
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError:
+            raise MeasureError(f"{path.name}: unparsed value line {line!r}") from None
+    if not numbers or len(numbers) % count:
+        raise MeasureError(f"{path.name} holds {len(numbers)} values for {count} variables")
+    columns = {name: numbers[k::count] for k, name in enumerate(names)}
+    return columns
+
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
+
+
+def read_cells(path):
+    """Subcircuits of a netlist and the files it includes: name -> (ports, lines)."""
+    cells = {}
+    path = Path(path)
+    current = None
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        include = INCLUDE.match(line)
+        if include:
+            cells.update(read_cells(path.parent / include.group(1).strip("'\"")))
+            continue
+        header = SUBCKT.match(line)
+        if header:
+            current = header.group(1).lower()
+            ports = [word.lower() for word in header.group(2).split() if "=" not in word]
+            cells[current] = (ports, [])
+            continue
+        if line.lower().startswith(".ends"):
+            current = None
+            continue
+        if current is not None and not line.startswith("+"):
+            cells[current][1].append(line.lower())
+    return cells
+
+
+def lv_nets(cells, cell, prefix="", names=None):
+    """Hierarchical names of every net that an sg13_lv device of the cell touches."""
+    ports, lines = cells[cell]
+    names = names or {port: port for port in ports}
+    found = set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if not words[0].startswith("x"):
+            continue
+        model = words[-1]
+        nets = [names.get(net, prefix + net) for net in words[1:-1]]
+        if model.startswith("sg13_lv_"):
+            found.update(nets)
+        elif model in cells:
+            child_ports = cells[model][0]
+            if len(child_ports) != len(nets):
+                raise MeasureError(f"{words[0]} has {len(nets)} nets for {len(child_ports)} ports of {model}")
+            mapping = dict(zip(child_ports, nets))
+            found |= lv_nets(cells, model, f"{prefix}{words[0]}.", mapping)
+    return found
+
+
+def stress(states, transient, nets):
+    """Highest voltage between any two lv nets: settled states, and the peak of one transient."""
+    def spread(columns, index):
+        levels = [columns[net][index] if net != "0" else 0.0 for net in nets]
+        return max(levels) - min(levels)
+
+    def check(columns, name):
+        missing = [net for net in nets if net != "0" and net not in columns]
+        if missing:
+            raise MeasureError(f"{name} lacks nets {sorted(missing)[:5]}")
+
+    if not states:
+        raise MeasureError("no settled states")
+    settled = []
+    for name, columns in states.items():
+        check(columns, name)
+        settled.append(spread(columns, -1))
+    check(transient, "transient")
+    length = len(transient["time"])
+    peak = max(spread(transient, index) for index in range(length))
+    return {"lv_max_v": max(settled), "lv_peak_v": peak, "states": len(settled)}
+
+
+def stress_nets(top_cell_file, dut_prefix, port_nets):
+    """lv nets of the monitor in ngspice's raw-file names."""
+    cells = read_cells(top_cell_file)
+    if "sophy" not in cells:
+        raise MeasureError("the top cell sophy is missing")
+    ports = cells["sophy"][0]
+    mapping = {port: port_nets[port] for port in ports}
+    nets = lv_nets(cells, "sophy", dut_prefix, mapping)
+    return {net if net == "0" else f"v({net})" for net in nets}
+
+
+# command line
+
+def folder():
+    value = os.environ.get("SIGNOFF_DIR")
+    if not value:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(value)
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {value!r}") from None
+
+
+def run(bench):
+    here = folder()
+    vdd = supply()
+    if bench == "trip":
+        return trip(read_wave(here / "trip.txt", ["tap", "vddio", "bor_n"]), vdd)
+    if bench == "response":
+        return response(read_wave(here / "response.txt", ["vddio", "bor_n"]), vdd)
+    if bench == "ripple":
+        waves = {
+            name: read_wave(here / f"ripple_{name}.txt", ["bor_n"]) for name in ("50k", "1m")
+        }
+        return ripple(waves, vdd)
+    if bench == "taprange":
+        return taprange(read_wave(here / "taprange.txt", ["tap", "bor_n"]), vdd)
+    if bench == "enable":
+        return enable(read_wave(here / "enable.txt", ["en", "bor_n", "bor_n_low"]), vdd)
+    if bench == "powerup":
+        figures = {}
+        for name in ("fast", "slow"):
+            figures[name] = powerup(read_wave(here / f"powerup_{name}.txt", ["vddio", "bor_n"]), vdd)
+        return {
+            "glitch_v": max(figure["glitch_v"] for figure in figures.values()),
+            **{f"glitch_{name}_v": figure["glitch_v"] for name, figure in figures.items()},
+        }
+    if bench == "function":
+        wave = read_wave(here / "function.txt", ["bor_n"])
+        return function(wave, vdd, read_schedule(here / "schedule.txt"))
+    if bench == "stress":
+        ports = {
+            "vddio": "xh.vddio", "vdd": "xh.vdd", "vss": "0", "vref": "xh.vref",
+            "ibias": "xh.ibias", "en": "xh.en", "bor_n": "bor_n",
+        }
+        nets = stress_nets(ROOT / "cells" / "sophy.spice", "xh.xdut.", ports)
+        states = {path.name: read_raw(path) for path in sorted(here.glob("state_*.raw"))}
+        return stress(states, read_raw(here / "transient.raw"), nets)
+    raise MeasureError(f"no bench {bench!r}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: measure.py BENCH", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[0])
+    except MeasureError as error:
+        print(f"measure {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+SOPHY flag over the whole tap range
+.include ../cells/sophy.spice
+.include harness.sp
+
+* core blocks without the divider
+Vvdd vdd_src 0 {vdd}
+Rvdd vdd_src vdd 10
+Vvref vref_src 0 0.6
+Rvref vref_src vref 10k
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+xmirror mirror_out vdd_src bench_ibias
+Vsense_ibias mirror_out ibias 0
+xbias en ibias nbias enb vdd 0 sophy_bias
+xcmp tap vref nbias en outa outb vdd 0 sophy_comparator
+xout outa outb en enb bor_n vdd 0 sophy_output
+Cload bor_n 0 2p
+
+* 0 to 0.75 V and back at 10 mV/us through seven divider units and the tap capacitors
+Vsweep drive 0 pwl(0 0 75u 0.75 150u 0)
+XR1 drive s1 0 rppd w=0.5u l=72u b=0
+XR2 s1 s2 0 rppd w=0.5u l=72u b=0
+XR3 s2 s3 0 rppd w=0.5u l=72u b=0
+XR4 s3 s4 0 rppd w=0.5u l=72u b=0
+XR5 s4 s5 0 rppd w=0.5u l=72u b=0
+XR6 s5 s6 0 rppd w=0.5u l=72u b=0
+XR7 s6 tap 0 rppd w=0.5u l=72u b=0
+XCt drive tap cap_cmim w=TBDu l=TBDu
+XCb tap 0 cap_cmim w=TBDu l=TBDu
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(tap) v(bor_n)
+tran 0.1u 150u 0 0.2u
+let tap = v(tap)
+let bor_n = v(bor_n)
+wrdata taprange.txt tap bor_n
+.endc
+.end

@@ -1,0 +1,384 @@
+import math
+
+import pytest
+
+import measure
+from measure import MeasureError
+
+VDD = 1.2
+
+
+def ideal_monitor(vddio_points, falling=0.593, rising=0.607, delay=100e-9, dt=50e-9, kick=0.0):
+    """A sampled ramp through an ideal comparator with hysteresis and a fixed delay."""
+    time, vddio = [], []
+    for (t0, v0), (t1, v1) in zip(vddio_points, vddio_points[1:]):
+        steps = max(1, int(round((t1 - t0) / dt)))
+        for k in range(steps):
+            time.append(t0 + (t1 - t0) * k / steps)
+            vddio.append(v0 + (v1 - v0) * k / steps)
+    time.append(vddio_points[-1][0])
+    vddio.append(vddio_points[-1][1])
+    tap = [v * 9 / 44 for v in vddio]
+    state = tap[0] > rising
+    decisions = []
+    for moment, level in zip(time, tap):
+        if state and level < falling:
+            state = False
+            decisions.append(moment)
+        elif not state and level > rising:
+            state = True
+            decisions.append(moment)
+    flag = []
+    for moment in time:
+        past = [d for d in decisions if d + delay <= moment]
+        high = tap[0] > rising
+        high = high if len(past) % 2 == 0 else not high
+        flag.append(VDD if high else 0.0)
+    for decision in decisions:
+        for index, moment in enumerate(time):
+            if decision <= moment <= decision + 0.3e-6:
+                tap[index] += kick
+    return {"time": time, "vddio": vddio, "tap": tap, "bor_n": flag}
+
+
+def write_wave(path, names, columns):
+    lines = [" ".join(["time", *names])]
+    for index in range(len(columns["time"])):
+        lines.append(" ".join(f"{columns[name][index]:.9e}" for name in ["time", *names]))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# edges and interpolation
+
+def test_crossings_find_each_direction():
+    time = [0, 1, 2, 3, 4]
+    values = [0, 1, 0, 1, 0]
+    assert measure.crossings(time, values, 0.5, "rise") == [0.5, 2.5]
+    assert measure.crossings(time, values, 0.5, "fall") == [1.5, 3.5]
+
+
+def test_crossings_reject_unknown_direction():
+    with pytest.raises(ValueError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_at_interpolates_and_refuses_outside():
+    assert measure.at([0, 2], [1.0, 3.0], 0.5) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        measure.at([0, 2], [1.0, 3.0], 2.5)
+
+
+# waveform files
+
+def test_read_wave_round_trip(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, ["a"], {"time": [0, 1e-6, 2e-6], "a": [0.1, 0.2, 0.3]})
+    wave = measure.read_wave(path, ["a"])
+    assert wave["a"] == pytest.approx([0.1, 0.2, 0.3])
+
+
+def test_read_wave_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_wave(tmp_path / "none.txt", ["a"])
+
+
+def test_read_wave_wrong_columns_fail(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_wave(path, ["b"], {"time": [0, 1, 2], "b": [0, 1, 2]})
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_wave(path, ["a"])
+
+
+def test_read_wave_garbled_value_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time a\n0 0.1\n1e-6 zz\n2e-6 0.3\n")
+    with pytest.raises(MeasureError, match="not numeric"):
+        measure.read_wave(path, ["a"])
+
+
+def test_read_wave_nan_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time a\n0 0.1\n1e-6 nan\n2e-6 0.3\n")
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.read_wave(path, ["a"])
+
+
+def test_read_wave_truncated_line_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time a\n0 0.1\n1e-6\n2e-6 0.3\n")
+    with pytest.raises(MeasureError, match="fields"):
+        measure.read_wave(path, ["a"])
+
+
+# trip
+
+RAMP = [(0, 3.10), (10e-6, 2.99), (350e-6, 2.82), (360e-6, 2.86), (740e-6, 3.05)]
+
+
+def test_trip_known_answer():
+    wave = ideal_monitor(RAMP, falling=0.590, rising=0.606)
+    figures = measure.trip(wave, VDD)
+    # the tap is read 1 us before each edge; the delay is 100 ns, the ramp 0.1 mV/us at the tap
+    assert figures["width_mv"] == pytest.approx(16.0, abs=0.3)
+    assert figures["midpoint_mv"] == pytest.approx(-2.0, abs=0.2)
+    assert figures["fall_v"] == pytest.approx(0.590 * 44 / 9, abs=2e-3)
+    assert figures["kick_mv"] < 0.2
+
+
+def test_trip_sign_of_midpoint():
+    above = measure.trip(ideal_monitor(RAMP, falling=0.598, rising=0.610), VDD)
+    below = measure.trip(ideal_monitor(RAMP, falling=0.588, rising=0.600), VDD)
+    assert above["midpoint_mv"] == pytest.approx(4.0, abs=0.2)
+    assert below["midpoint_mv"] == pytest.approx(-6.0, abs=0.2)
+
+
+def test_trip_reads_kick():
+    wave = ideal_monitor(RAMP, kick=2e-3)
+    assert measure.trip(wave, VDD)["kick_mv"] == pytest.approx(2.0, abs=0.2)
+
+
+def test_trip_refuses_extra_edges():
+    wave = ideal_monitor(RAMP)
+    index = len(wave["time"]) // 4
+    wave["bor_n"][index] = 0.0
+    with pytest.raises(MeasureError, match="exactly one"):
+        measure.trip(wave, VDD)
+
+
+def test_trip_refuses_start_below():
+    wave = ideal_monitor([(0, 2.80), (300e-6, 3.05), (600e-6, 2.80)])
+    with pytest.raises(MeasureError):
+        measure.trip(wave, VDD)
+
+
+# response
+
+def response_wave(delay, released=True):
+    time = [k * 5e-9 for k in range(0, 4001)]
+    step = 10e-6
+    vddio = []
+    for moment in time:
+        if moment < step:
+            vddio.append(2.91)
+        elif moment < step + 10e-9:
+            vddio.append(2.91 - 0.108 * (moment - step) / 10e-9)
+        else:
+            vddio.append(2.802)
+    flag = [VDD if released and moment < step + 5e-9 + delay else 0.0 for moment in time]
+    return {"time": time, "vddio": vddio, "bor_n": flag}
+
+
+def test_response_known_delay():
+    assert measure.response(response_wave(150e-9), VDD)["delay_ns"] == pytest.approx(150, abs=5)
+    assert measure.response(response_wave(75e-9), VDD)["delay_ns"] == pytest.approx(75, abs=5)
+
+
+def test_response_needs_released_flag():
+    with pytest.raises(MeasureError, match="not released"):
+        measure.response(response_wave(150e-9, released=False), VDD)
+
+
+def test_response_needs_a_step():
+    wave = response_wave(150e-9)
+    wave["vddio"] = [2.91] * len(wave["time"])
+    with pytest.raises(MeasureError, match="step"):
+        measure.response(wave, VDD)
+
+
+# ripple
+
+def test_worst_count_in_both_orders():
+    assert measure.worst_count([2, 3], 2) == 3
+    assert measure.worst_count([3, 2], 2) == 3
+    assert measure.worst_count([2, 1], 2) == 1
+    assert measure.worst_count([1, 2], 2) == 1
+    assert measure.worst_count([0, 4], 2) == 4
+    assert measure.worst_count([4, 0], 2) == 4
+
+
+def test_ripple_counts_edges():
+    clean = ideal_monitor(RAMP)
+    noisy = ideal_monitor(RAMP)
+    noisy["bor_n"][len(noisy["time"]) // 4] = 0.0
+    figures = measure.ripple({"50k": clean, "1m": noisy}, VDD)
+    assert figures["edges_50k"] == 2
+    assert figures["edges_1m"] == 4
+    assert figures["edges"] == 4
+
+
+# tap range
+
+def tap_sweep(late=0.0):
+    time = [k * 0.1e-6 for k in range(1501)]
+    tap = [0.01e6 * t if t <= 75e-6 else 0.75 - 0.01e6 * (t - 75e-6) for t in time]
+    flag = []
+    for moment, level in zip(time, tap):
+        shifted = measure.at(time, tap, max(0.0, moment - late))
+        flag.append(VDD if shifted > 0.6 else 0.0)
+    return {"time": time, "tap": tap, "bor_n": flag}
+
+
+def test_taprange_correct_flag_is_never_wrong():
+    assert measure.taprange(tap_sweep(), VDD)["wrong_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_taprange_counts_late_flag():
+    # a flag 3 us late is wrong for 3 us past 0.6251 V on the way up; on the way down it is
+    # late too, but the fixed region starts only at 0.5813 V, 1.87 us after 0.6 V
+    wrong = measure.taprange(tap_sweep(late=3e-6), VDD)["wrong_us"]
+    assert wrong == pytest.approx(0.49 + 1.13, abs=0.15)
+
+
+def test_taprange_needs_full_sweep():
+    wave = tap_sweep()
+    wave["tap"] = [min(level, 0.6) for level in wave["tap"]]
+    with pytest.raises(MeasureError):
+        measure.taprange(wave, VDD)
+
+
+# enable
+
+def enable_wave(ready=600e-9, low_glitch=0.0):
+    time = [k * 10e-9 for k in range(1001)]
+    en = [VDD if t > 5e-6 else 0.0 for t in time]
+    healthy = [VDD if t > 5e-6 + ready else 0.0 for t in time]
+    low = [low_glitch if 6e-6 < t < 6.1e-6 else 0.0 for t in time]
+    return {"time": time, "en": en, "bor_n": healthy, "bor_n_low": low}
+
+
+def test_enable_known_ready_time():
+    figures = measure.enable(enable_wave(ready=600e-9), VDD)
+    assert figures["ready_ns"] == pytest.approx(600, abs=15)
+    assert figures["low_flag_v"] == 0.0
+    assert figures["off_flag_v"] == 0.0
+
+
+def test_enable_reports_glitch_at_low_vddio():
+    assert measure.enable(enable_wave(low_glitch=0.4), VDD)["low_flag_v"] == pytest.approx(0.4)
+
+
+def test_enable_never_released_fails():
+    wave = enable_wave()
+    wave["bor_n"] = [0.0] * len(wave["time"])
+    with pytest.raises(MeasureError):
+        measure.enable(wave, VDD)
+
+
+# power-up
+
+def powerup_wave(release_v, glitch=0.0):
+    time = [k * 0.1e-6 for k in range(2101)]
+    vddio = [min(3.6, 3.6 * t / 200e-6) for t in time]
+    flag = [VDD if v >= release_v else (glitch if 1.0 < v < 1.1 else 0.0) for v in vddio]
+    return {"time": time, "vddio": vddio, "bor_n": flag}
+
+
+def test_powerup_clean_and_glitched():
+    assert measure.powerup(powerup_wave(2.97), VDD)["glitch_v"] == pytest.approx(0.0)
+    assert measure.powerup(powerup_wave(2.97, glitch=0.3), VDD)["glitch_v"] == pytest.approx(0.3)
+
+
+def test_powerup_early_release_fails_the_row():
+    assert measure.powerup(powerup_wave(2.5), VDD)["glitch_v"] == pytest.approx(VDD)
+
+
+# mission profile
+
+def test_function_counts_wrong_checks(tmp_path):
+    schedule = tmp_path / "schedule.txt"
+    schedule.write_text("expect 0 2e-6 low\nexpect 3e-6 5e-6 high\n")
+    windows = measure.read_schedule(schedule)
+    time = [k * 0.1e-6 for k in range(61)]
+    good = {"time": time, "bor_n": [VDD if t > 2.5e-6 else 0.0 for t in time]}
+    stuck = {"time": time, "bor_n": [0.0 for _ in time]}
+    assert measure.function(good, VDD, windows)["errors"] == 0
+    assert measure.function(stuck, VDD, windows)["errors"] == 5
+
+
+def test_schedule_garbled_fails(tmp_path):
+    schedule = tmp_path / "schedule.txt"
+    schedule.write_text("expect 0 2e-6 maybe\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        measure.read_schedule(schedule)
+
+
+def test_schedule_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        measure.read_schedule(tmp_path / "schedule.txt")
+
+
+# stress
+
+RAW = """Title: test
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(a)\tvoltage
+\t2\tv(b)\tvoltage
+Values:
+ 0\t0.000000e+00
+\t1.0
+\t0.2
+ 1\t1.000000e-06
+\t1.1
+\t0.3
+"""
+
+
+def test_read_raw(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    columns = measure.read_raw(path)
+    assert columns["v(a)"] == [1.0, 1.1]
+    assert columns["v(b)"] == [0.2, 0.3]
+
+
+def test_read_raw_garbled_fails(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW.replace("\t0.3", "\tx"))
+    with pytest.raises(MeasureError):
+        measure.read_raw(path)
+
+
+def test_lv_nets_follow_hierarchy():
+    cells = measure.read_cells(measure.ROOT / "tests" / "cases" / "stress_top.spice")
+    nets = measure.lv_nets(cells, "top", "xdut.", {"hi": "hi", "lo": "lo", "vss": "0"})
+    assert nets == {"lo", "0", "xdut.xcore.mid", "xdut.link"}
+
+
+def test_stress_takes_worst_state_in_both_orders():
+    nets = {"v(a)", "v(b)", "0"}
+    calm = {"time": [0.0], "v(a)": [1.0], "v(b)": [0.5]}
+    harsh = {"time": [0.0], "v(a)": [1.4], "v(b)": [0.1]}
+    transient = {"time": [0.0, 1.0], "v(a)": [1.0, 1.5], "v(b)": [0.0, 0.0]}
+    first = measure.stress({"1": calm, "2": harsh}, transient, nets)
+    second = measure.stress({"1": harsh, "2": calm}, transient, nets)
+    assert first["lv_max_v"] == pytest.approx(1.4)
+    assert second["lv_max_v"] == pytest.approx(1.4)
+    assert first["lv_peak_v"] == pytest.approx(1.5)
+
+
+def test_stress_missing_net_fails():
+    with pytest.raises(MeasureError, match="lacks"):
+        measure.stress({"1": {"time": [0.0], "v(a)": [1.0]}}, {"time": [0.0], "v(a)": [1.0]}, {"v(a)", "v(b)"})
+
+
+def test_command_line_without_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["trip"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_command_line_trip(tmp_path, monkeypatch, capsys):
+    wave = ideal_monitor(RAMP)
+    write_wave(tmp_path / "trip.txt", ["tap", "vddio", "bor_n"], wave)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert measure.main(["trip"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["width_mv"]) == pytest.approx(14.0, abs=0.3)
+    assert not math.isnan(float(printed["fall_v"]))

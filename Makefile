@@ -5,7 +5,7 @@ CONFIG := signoff/sophy.toml
 BENCHES := trip response power enable powerup ripple taprange stress function
 JOBS ?= 8
 
-.PHONY: all tables sim check test signoff clean
+.PHONY: all tables tables-commit sim check test signoff clean
 
 all: tables
 

@@ -71,7 +71,8 @@ def crossings(time, values, level, direction):
 
 def at(time, values, when):
     """Value at one time, by linear interpolation."""
-    if not time[0] <= when <= time[-1]:
+    slack = 1e-9 * (time[-1] - time[0])
+    if not time[0] - slack <= when <= time[-1] + slack:
         raise MeasureError(f"time {when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
     for index in range(1, len(time)):
         if time[index] >= when:
@@ -255,13 +256,12 @@ def function(wave, vdd, windows, step=0.5e-6):
     errors = 0
     checks = 0
     for start, stop, expected in windows:
-        moment = start
-        while moment <= stop + 1e-12:
-            level = at(time, flag, moment)
+        count = int(math.floor((stop - start) / step + 1e-6))
+        for index in range(count + 1):
+            level = at(time, flag, min(start + index * step, stop))
             wrong = level > 0.2 * vdd if expected == "low" else level < 0.8 * vdd
             errors += wrong
             checks += 1
-            moment += step
     return {"errors": errors, "checks": checks}
 
 
@@ -432,7 +432,7 @@ def run(bench):
             "ibias": "xh.ibias", "en": "xh.en", "bor_n": "bor_n",
         }
         nets = stress_nets(ROOT / "cells" / "sophy.spice", "xh.xdut.", ports)
-        states = {path.name: read_raw(path) for path in sorted(here.glob("state_*.raw"))}
+        states = {path.name: read_raw(path) for path in sorted(here.glob("state_*"))}
         return stress(states, read_raw(here / "transient.raw"), nets)
     raise MeasureError(f"no bench {bench!r}")
 

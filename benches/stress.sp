@@ -21,7 +21,6 @@ set filetype=ascii
 tran 10n 20u
 write transient.raw
 alterparam toggle = 0
-let state = 0
 
 * core supply absent: en low, level shifter forced both ways
 foreach rail 0 1.2 2.4 3.6
@@ -32,8 +31,7 @@ foreach rail 0 1.2 2.4 3.6
     alterparam shifter = $shifter
     reset
     tran 0.1u 20u 19.8u
-    write state_$&state.raw
-    let state = state + 1
+    write state_0_0_{$rail}_{$shifter}
   end
 end
 
@@ -47,8 +45,7 @@ foreach supply 1.08 1.32
       alterparam shifter = 0
       reset
       tran 0.1u 20u 19.8u
-      write state_$&state.raw
-      let state = state + 1
+      write state_{$supply}_{$enable}_{$rail}_0
     end
   end
 end

@@ -25,8 +25,8 @@ XR4 s3 s4 0 rppd w=0.5u l=72u b=0
 XR5 s4 s5 0 rppd w=0.5u l=72u b=0
 XR6 s5 s6 0 rppd w=0.5u l=72u b=0
 XR7 s6 tap 0 rppd w=0.5u l=72u b=0
-XCt drive tap cap_cmim w=TBDu l=TBDu
-XCb tap 0 cap_cmim w=TBDu l=TBDu
+XCt drive tap cap_cmim w=14.6u l=14.6u
+XCb tap 0 cap_cmim w=28.3u l=28.3u
 
 .control
 set wr_vecnames

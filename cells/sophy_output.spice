@@ -1,0 +1,30 @@
+* SOPHY output stage
+.subckt sophy_output outa outb en enb bor_n vdd vss
+
+* mirror both load sides
+XMPA cmp outa vdd vdd sg13_lv_pmos w=1u l=2u ; k = 0.25 of the 4/2 load, 0.5 uA/um as the load, Vsg 0.56 V slow_cold table
+XMPB mirn outb vdd vdd sg13_lv_pmos w=1u l=2u ; same as XMPA, so the push and pull currents meet at the trip
+
+* pull cmp down through an NMOS mirror
+XMND mirn mirn vss vss sg13_lv_nmos w=0.5u l=1u ; 1 uA/um at 0.5 uA, Vgs 0.35 V slow_cold and 0.17 V fast_hot tables, small gate for a fast mirn
+XMNP cmp mirn vss vss sg13_lv_nmos w=0.5u l=1u ; 1:1 with XMND
+
+* clamp mirn and cmp while disabled
+XMCM mirn enb vss vss sg13_lv_nmos w=0.15u l=2u ; 32 nA/um at Vgs 0 and L = 2, fast_hot table, so about 5 nA off
+XMCC cmp enb vss vss sg13_lv_nmos w=0.15u l=2u ; as XMCM, still holds 0.5 uA below 50 mV
+
+* gate cmp with en
+XMNC bor cmp bor_stack vss sg13_lv_nmos w=1u l=0.13u ; nand2_n1_p1, 0.54 ns into 50 fF at slow_cold
+XMNE bor_stack en vss vss sg13_lv_nmos w=1u l=0.13u ; nand2_n1_p1
+XMPC bor cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand2_n1_p1
+XMPE bor en vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand2_n1_p1
+
+* drive the flag
+XMNO bor_n bor vss vss sg13_lv_nmos w=2u l=0.13u ; inv_n2_p4, 2.6 ns fall into 2 pF at slow_cold
+XMPO bor_n bor vdd vdd sg13_lv_pmos w=4u l=0.13u ; inv_n2_p4, 2.7 ns rise into 2 pF at slow_cold
+
+* add wiring loads
+Cwire_cmp cmp vss 2.5f ; wiring, about 25 um of Metal1/Metal2
+Cwire_mirn mirn vss 1.5f ; wiring, about 15 um of Metal1
+Cwire_bor bor vss 1f ; wiring, about 10 um of Metal1
+.ends

@@ -13,7 +13,7 @@ xh vddio_src vdd_src vref_src en_src bor_n harness
 set wr_vecnames
 set wr_singlescale
 save v(xh.xdut.tap) v(xh.vddio) v(bor_n)
-tran 0.1u 760u 0 0.5u
+tran 0.1u 760u 0 0.2u
 
 * hand the waveforms to the measurement step
 let tap = v(xh.xdut.tap)

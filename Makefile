@@ -5,7 +5,7 @@ CONFIG := signoff/sophy.toml
 BENCHES := trip response power enable powerup ripple taprange stress function
 JOBS ?= 8
 
-.PHONY: all tables tables-commit sim check test signoff clean
+.PHONY: all deps tables tables-commit sim check test signoff clean
 
 all: tables
 
@@ -25,13 +25,16 @@ sim:
 		signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; \
 	done
 
-test:
+deps:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
-check: tables test signoff
+check: deps tables test signoff
 
 clean:
 	rm -rf build

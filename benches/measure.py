@@ -105,8 +105,6 @@ def trip(wave, vdd, vref=0.6):
         raise MeasureError("the flag rose before it fell: the ramp did not start above the rising trip")
     tap_fall = at(time, tap, fall - READ_BEFORE_S)
     tap_rise = at(time, tap, rise - READ_BEFORE_S)
-    if tap_rise <= tap_fall:
-        raise MeasureError(f"rising trip {tap_rise:.5f} V is not above falling trip {tap_fall:.5f} V")
     return {
         "fall_v": at(time, wave["vddio"], fall),
         "width_mv": 1e3 * (tap_rise - tap_fall),

@@ -132,6 +132,15 @@ def test_trip_sign_of_midpoint():
     assert below["midpoint_mv"] == pytest.approx(-6.0, abs=0.2)
 
 
+def test_trip_prints_a_reversed_width():
+    wave = ideal_monitor(RAMP)
+    time, tap = wave["time"], wave["tap"]
+    fall = measure.crossings(time, tap, 0.6001, "fall")[0] + 1e-6
+    rise = measure.crossings(time, tap, 0.5999, "rise")[0] + 1e-6
+    wave["bor_n"] = [0.0 if fall <= moment < rise else VDD for moment in time]
+    assert measure.trip(wave, VDD)["width_mv"] == pytest.approx(-0.2, abs=0.02)
+
+
 def test_trip_reads_kick():
     wave = ideal_monitor(RAMP, kick=2e-3)
     assert measure.trip(wave, VDD)["kick_mv"] == pytest.approx(2.0, abs=0.2)

@@ -1,5 +1,6 @@
 """Kit and corner lookup for the sizing sweeps."""
 
+import argparse
 import os
 import shutil
 import subprocess
@@ -119,3 +120,32 @@ def read_columns(text, names):
     columns = {name: [row[2 * k + 1] for row in rows] for k, name in enumerate(names)}
     columns["scale"] = [row[0] for row in rows]
     return columns
+
+
+def table_arguments(argv, description, item, known, check):
+    """Command line of a table builder: its items and corners, all checked before any run."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default="sizing/tables")
+    parser.add_argument(f"--{item}", action="append")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--kit", default=KIT)
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    items = getattr(args, item) or list(known)
+    corners = args.corner or list(CORNERS)
+    model_dir(args.kit)
+    for name in items:
+        check(name)
+    for name in corners:
+        corner(name)
+    return args, items, corners
+
+
+def write_table(path, comments, columns, rows, digits):
+    """Write a CSV table with its comment header, in one step so that no partial file is left."""
+    lines = [f"# {comment}" for comment in comments] + [",".join(columns)]
+    lines += [",".join(f"{row[name]:.{digits}g}" for name in columns) for row in rows]
+    path = Path(path)
+    partial = path.with_suffix(".part")
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(path)

@@ -23,26 +23,26 @@ SOPHY watches the 3.3 V I/O rail (VDDIO) of a power-management chip on IHP SG13G
 
 The figures below come from the schematic (every block as transistors, with junction areas and estimated wire loads) in the `signoff run signoff/sophy.toml` of 2026-12-25, the run that `make check` makes. No figure comes from an extracted layout yet, because the comparator core is not drawn. The typical corner is tt, 1.2 V, 27 C, VDDIO 3.3 V.
 
-| Row | Limit | Typical | Worst of three corners |
-|---|---|---|---|
-| Falling VDDIO trip, mean ± 3 sigma of 30 mismatch samples | 2.842 to 2.958 V | 2.876 to 2.919 V | 2.871 V (fast_hot) to 2.926 V (slow_cold) |
-| Hysteresis width at the comparator input | 8 to 20 mV | 14.2 mV | 11.4 mV (slow_cold), 16.5 mV (fast_hot) |
-| Midpoint mismatch sigma, 30 samples | 2.0 mV or less | 1.28 mV | typical only |
-| Response into 2 pF, 20 mV past the falling threshold | 300 ns or less | 76 ns | 83 ns (fast_hot) |
-| Total power at 3.3 V and 1.2 V | 20 uW or less | 10.5 uW | typical only |
-| Flag correct after enable | 2 us or less | 73 ns | 80 ns (slow_cold) |
-| Flag after enable with VDDIO at 2.7 V | 0.1 V or less | 0.6 uV | 19 uV (fast_hot) |
-| Flag while disabled | 0.1 V or less | 0.4 uV | 19 uV (fast_hot) |
-| Flag glitch on a rising VDDIO ramp (5 us and 200 us) | 0.1 V or less | 0.06 uV | 19 uV (fast_hot) |
-| Flag edges on a rippled down-up ramp | exactly 2 | 2 | 2 |
-| Wrong flag time over a 0 to 0.75 V tap sweep | 0 us | 0 us | 0 us |
-| Highest voltage across sg13_lv devices, settled states | 1.32 V or less | 1.32 V | 1.32 V |
-| Wrong flag states over the mission profile | 0 | 0 | 0 |
-| Power-down current at 125 C (datasheet figure) | none | | 204 nA (fast_hot) |
+| Row | Limit | Typical | Worst of three corners | Source |
+|---|---|---|---|---|
+| Falling VDDIO trip, mean ± 3 sigma of 30 mismatch samples | 2.842 to 2.958 V | 2.876 to 2.919 V | 2.871 V (fast_hot) to 2.926 V (slow_cold) | schematic |
+| Hysteresis width at the comparator input | 8 to 20 mV | 14.2 mV | 11.4 mV (slow_cold), 16.5 mV (fast_hot) | schematic |
+| Midpoint mismatch sigma, 30 samples | 2.0 mV or less | 1.28 mV | typical only | schematic |
+| Response into 2 pF, 20 mV past the falling threshold | 300 ns or less | 76 ns | 83 ns (fast_hot) | schematic |
+| Total power at 3.3 V and 1.2 V | 20 uW or less | 10.5 uW | typical only | schematic |
+| Flag correct after enable | 2 us or less | 73 ns | 80 ns (slow_cold) | schematic |
+| Flag after enable with VDDIO at 2.7 V | 0.1 V or less | 0.6 uV | 19 uV (fast_hot) | schematic |
+| Flag while disabled | 0.1 V or less | 0.4 uV | 19 uV (fast_hot) | schematic |
+| Flag glitch on a rising VDDIO ramp (5 us and 200 us) | 0.1 V or less | 0.06 uV | 19 uV (fast_hot) | schematic |
+| Flag edges on a rippled down-up ramp | exactly 2 | 2 | 2 | schematic |
+| Wrong flag time over a 0 to 0.75 V tap sweep | 0 us | 0 us | 0 us | schematic |
+| Highest voltage across sg13_lv devices, settled states | 1.32 V or less | 1.32 V | 1.32 V | schematic |
+| Wrong flag states over the mission profile | 0 | 0 | 0 | schematic |
+| Power-down current at 125 C (datasheet figure) | none | | 204 nA (fast_hot) | schematic |
 
 The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.4 mV), because the width is proportional to absolute temperature and 16/12 is narrower than the ratio of 398 K to 233 K. The stretch row for an offset sigma of 1.5 mV is met (1.28 mV). The behavioural model's agreement is not measured yet. Each unmet figure and each part that is not built yet is listed in `signoff/pending`.
 
-The lv_stress figure bounds every sg13_lv gate and junction from above: it is the largest difference between any two nets that an sg13_lv device touches, taken in 24 settled states (vdd absent, 1.08 V and 1.32 V, en low and high, VDDIO at 0, 1.2, 2.4 and 3.6 V, and the level shifter started both ways while vdd is absent). It equals the 1.32 V supply at its top. The peak during en edges is printed as `lv_peak_v` and is not judged (1.46 V at typical, from a 0.2 V undershoot of the output mirror gate and a 70 mV overshoot of the load nodes while the clamps switch).
+The lv_stress figure bounds every sg13_lv gate and junction from above: it is the largest difference between any two nets that an sg13_lv device touches, taken in 24 settled states (vdd absent, 1.08 V and 1.32 V, en low and high, VDDIO at 0, 1.2, 2.4 and 3.6 V, and the level shifter started both ways while vdd is absent). It equals the 1.32 V supply at its top. The peak during en edges is printed as `lv_peak_v` and is not judged. It reads 1.46 V at typical and 1.56 V at fast_hot, because the output mirror gate (mirn) undershoots ground by 0.20 V at typical and 0.22 V at fast_hot, and the load node outa overshoots vdd by 70 mV and 14 mV, for a few nanoseconds at the en edge while the clamps switch. These are the two ends of the spread, on different devices.
 
 ## Ports
 
@@ -65,7 +65,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the `
 | `make sim` | runs the whole monitor at the typical corner through every bench and prints its figures |
 | `make check` | installs the Python packages, rebuilds the sizing tables, runs pytest and then `signoff run signoff/sophy.toml`; this is what `.ci/run` calls |
 
-`.ci/run` also installs the system packages it uses and passes with an empty `HOME`. The whole CI run took 3 min 40 s of wall time on 8 cores. The longest single bench run is the stress bench, at about 100 s of CPU time at each corner, measured with `/usr/bin/time` on its ngspice deck.
+`.ci/run` also installs the system packages it uses and passes with an empty `HOME`. The whole CI run, `bash .ci/run` on a clean clone with an empty `HOME`, took 3 min 6 s of wall time on 8 cores. The longest single bench run is the stress bench, at about 100 s of CPU time at each corner, measured with `/usr/bin/time` on its ngspice deck.
 
 Two planted faults in `tests/faults/` are applied by signoff's fault check to a copy of the project and must each fail a row that passes without them: the divider's tap clamp driven from en instead of enb (caught by function_typical), and the cross-coupled loads drawn equal to the diode loads (caught by the hysteresis row).
 

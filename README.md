@@ -65,7 +65,7 @@ You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the `
 | `make sim` | runs the whole monitor at the typical corner through every bench and prints its figures |
 | `make check` | installs the Python packages, rebuilds the sizing tables, runs pytest and then `signoff run signoff/sophy.toml`; this is what `.ci/run` calls |
 
-`.ci/run` also installs the system packages it uses and passes with an empty `HOME`. The whole CI run, `bash .ci/run` on a clean clone with an empty `HOME`, took 3 min 6 s of wall time on 8 cores. The longest single bench run is the stress bench, at about 100 s of CPU time at each corner, measured with `/usr/bin/time` on its ngspice deck.
+`.ci/run` also installs the system packages it uses and passes with an empty `HOME`. The whole CI run, `bash .ci/run` on a clean clone with an empty `HOME`, took 3 min 20 s of wall time on 8 cores. The longest single bench run is the stress bench, at about 100 s of CPU time at each corner, measured with `/usr/bin/time` on its ngspice deck.
 
 Two planted faults in `tests/faults/` are applied by signoff's fault check to a copy of the project and must each fail a row that passes without them: the divider's tap clamp driven from en instead of enb (caught by function_typical), and the cross-coupled loads drawn equal to the diode loads (caught by the hysteresis row).
 

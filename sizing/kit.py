@@ -78,14 +78,11 @@ def spiceinit(kit=KIT, pdk_root=None):
     return "\n".join(["set num_threads=1", *lines]) + "\n"
 
 
-def run_ngspice(deck, spiceinit, outputs, timeout=300):
-    """Run one deck on one thread in a folder of its own; return the named output files' text.
-
-    The folder is removed after a clean run and kept, with its log, after a failed one.
-    """
+def run_in(folder, deck, spiceinit, timeout=300):
+    """Run one deck on one thread in the given folder, with its log beside it."""
     if shutil.which("ngspice") is None:
         raise KitError("ngspice is not on PATH")
-    folder = Path(tempfile.mkdtemp(prefix="sizing-"))
+    folder = Path(folder)
     (folder / ".spiceinit").write_text(spiceinit)
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(
@@ -96,6 +93,16 @@ def run_ngspice(deck, spiceinit, outputs, timeout=300):
         timeout=timeout,
     )
     (folder / "run.log").write_text(result.stdout + result.stderr)
+    return result
+
+
+def run_ngspice(deck, spiceinit, outputs, timeout=300):
+    """Run one deck in a folder of its own and return the named output files' text.
+
+    The folder is removed after a clean run and kept, with its log, after a failed one.
+    """
+    folder = Path(tempfile.mkdtemp(prefix="sizing-"))
+    result = run_in(folder, deck, spiceinit, timeout)
     missing = [name for name in outputs if not (folder / name).is_file()]
     if result.returncode != 0 or missing:
         raise RuntimeError(f"ngspice failed in {folder} (missing {missing}): see run.log")

@@ -3,7 +3,6 @@
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -45,12 +44,7 @@ def main(argv=None):
         print(f"run: {error}", file=sys.stderr)
         return 2
     folder = Path(tempfile.mkdtemp(prefix=f"blockrun-{Path(args.deck).stem}-"))
-    (folder / ".spiceinit").write_text(init)
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run(
-        ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=args.timeout
-    )
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    result = kit.run_in(folder, text, init, args.timeout)
     print(result.stdout)
     if result.returncode != 0:
         print(result.stderr, file=sys.stderr)

@@ -89,24 +89,19 @@ def test_read_wave_wrong_columns_fail(tmp_path):
         measure.read_wave(path, ["a"])
 
 
-def test_read_wave_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize(
+    "text, complaint",
+    [
+        ("time a\n0 0.1\n1e-6 zz\n2e-6 0.3\n", "not numeric"),
+        ("time a\n0 0.1\n1e-6 nan\n2e-6 0.3\n", "NaN"),
+        ("time a\n0 0.1\n1e-6\n2e-6 0.3\n", "fields"),
+        ("time a\n0 0.1\n0 0.2\n2e-6 0.3\n", "does not increase"),
+    ],
+)
+def test_read_wave_garbled_fails(tmp_path, text, complaint):
     path = tmp_path / "wave.txt"
-    path.write_text("time a\n0 0.1\n1e-6 zz\n2e-6 0.3\n")
-    with pytest.raises(MeasureError, match="not numeric"):
-        measure.read_wave(path, ["a"])
-
-
-def test_read_wave_nan_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("time a\n0 0.1\n1e-6 nan\n2e-6 0.3\n")
-    with pytest.raises(MeasureError, match="NaN"):
-        measure.read_wave(path, ["a"])
-
-
-def test_read_wave_truncated_line_fails(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text("time a\n0 0.1\n1e-6\n2e-6 0.3\n")
-    with pytest.raises(MeasureError, match="fields"):
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=complaint):
         measure.read_wave(path, ["a"])
 
 

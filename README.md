@@ -42,7 +42,7 @@ The figures below come from the schematic (every block as transistors, with junc
 
 The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.4 mV), because the width is proportional to absolute temperature and 16/12 is narrower than the ratio of 398 K to 233 K. The stretch row for an offset sigma of 1.5 mV is met (1.28 mV). The behavioural model's agreement is not measured yet. Each unmet figure and each part that is not built yet is listed in `signoff/pending`.
 
-The lv_stress figure bounds every sg13_lv gate and junction from above: it is the largest difference between any two nets that an sg13_lv device touches, taken in 24 settled states (vdd absent, 1.08 V and 1.32 V, en low and high, VDDIO at 0, 1.2, 2.4 and 3.6 V, and the level shifter started both ways while vdd is absent). It equals the 1.32 V supply at its top. The peak during en edges is printed as `lv_peak_v` and is not judged. It reads 1.46 V at typical and 1.56 V at fast_hot, because the output mirror gate (mirn) undershoots ground by 0.20 V at typical and 0.22 V at fast_hot, and the load node outa overshoots vdd by 70 mV and 14 mV, for a few nanoseconds at the en edge while the clamps switch. These are the two ends of the spread, on different devices.
+The lv_stress figure bounds every sg13_lv gate and junction from above: it is the largest difference between any two nets that an sg13_lv device touches, taken in 24 settled states (vdd absent, 1.08 V and 1.32 V, en low and high, VDDIO at 0, 1.2, 2.4 and 3.6 V, and the level shifter started both ways while vdd is absent). It equals the 1.32 V supply at its top. Each state is held for 20 us before it is read. At slow_cold with en low the comparator's tail node is set by leakage and still drifts by up to 25 mV between 5 us and 20 us, so it is not fully settled. It lies between ground and the input gates, so it can't set the figure. The peak during en edges is printed as `lv_peak_v` and is not judged. It reads 1.46 V at typical and 1.56 V at fast_hot, because the output mirror gate (mirn) undershoots ground by 0.20 V at typical and 0.22 V at fast_hot, and the load node outa overshoots vdd by 70 mV and 14 mV, for a few nanoseconds at the en edge while the clamps switch. These are the two ends of the spread, on different devices.
 
 ## Ports
 

@@ -10,8 +10,8 @@ XMND mirn mirn vss vss sg13_lv_nmos w=0.5u l=1u ; 1 uA/um at 0.5 uA, Vgs 0.35 V 
 XMNP cmp mirn vss vss sg13_lv_nmos w=0.5u l=1u ; 1:1 with XMND
 
 * clamp mirn and cmp while disabled
-XMCM mirn enb vss vss sg13_lv_nmos w=0.15u l=2u ; 32 nA/um at Vgs 0 and L = 2, fast_hot table, so about 5 nA off
-XMCC cmp enb vss vss sg13_lv_nmos w=0.15u l=2u ; as XMCM, still holds 0.5 uA below 50 mV
+XMCM mirn enb vss vss sg13_lv_nmos w=0.15u l=0.13u ; 6 nA/um at Vgs 0 and L = 0.13 um, fast_hot table, so about 1 nA off
+XMCC cmp enb vss vss sg13_lv_nmos w=0.15u l=0.13u ; as XMCM
 
 * gate cmp with en
 XMNC bor cmp bor_stack vss sg13_lv_nmos w=1u l=0.13u ; nand2_n1_p1, 0.54 ns into 50 fF at slow_cold
@@ -21,7 +21,7 @@ XMPE bor en vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand2_n1_p1
 
 * drive the flag
 XMNO bor_n bor vss vss sg13_lv_nmos w=2u l=0.13u ; inv_n2_p4, 2.6 ns fall into 2 pF at slow_cold
-XMPO bor_n bor vdd vdd sg13_lv_pmos w=4u l=0.13u ; inv_n2_p4, 2.7 ns rise into 2 pF at slow_cold
+XMPO bor_n bor vdd vdd sg13_lv_pmos w=4u l=0.5u ; 1.0 nA/um off at fast_hot against 6 nA/um at 0.13 um, while the flag is asserted; about 4 times the 2.7 ns of inv_n2_p4
 
 * add wiring loads
 Cwire_cmp cmp vss 2.5f ; wiring, about 25 um of Metal1/Metal2

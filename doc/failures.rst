@@ -56,6 +56,44 @@ configuration's ngspice options, kept with Gear integration. All 90 decks then
 finished, and the next ``signoff run`` measured every trip sample. The run time
 of a trip run rose by about 4%.
 
+Power-down current of 204 nA at fast_hot
+----------------------------------------
+
+With en low, ``signoff sim signoff/sophy.toml power --corner fast_hot`` read
+204 nA. About 178 nA ran from vdd through the clamped outb, the input device
+on vref and the sg13_lv tail mirror, which leaks at Vgs = 0, and about 23 nA
+leaked into ibias through the sg13_lv series switch (0.5/1 um).
+
+An sg13_hv NMOS switch was put under the tail mirror (48 pA/um off at
+fast_hot). That left 77 nA. An operating point with en low, listing every
+device's drain and gate current, then showed the rest. The output inverter's
+PMOS (4/0.13 um, off while the flag is asserted) and the enable inverter's
+NMOS leaked by the short-channel path. Gate tunnelling in the long clamps that
+enb holds on (0.3/2 and 0.15/2 um) drew about 8 nA through the enable inverter.
+The gm/ID tables show that sg13_lv NMOS leaks least at L = 0.13 um
+(6 nA/um, against 32 nA/um at 2 um) because of the halo implant, while
+sg13_lv PMOS leaks less as L grows. The clamps and the ibias switch became
+0.15/0.13 um, the enable inverter's NMOS 0.5/0.13 um and the output PMOS
+4/0.5 um. The power-down current fell to 18.2 nA at fast_hot.
+
+Tail starved by its power-down switches at slow_cold
+----------------------------------------------------
+
+The first hv tail switch (8/0.45 um) sat between the pair and the mirror, and
+the ibias series switch was made sg13_hv as well. ``benches/blocks/comparator.sp``
+at slow_cold then read 1.04 uA of supply current instead of 1.96 uA. Both
+switches had their sources about 0.3 to 0.45 V above ground. An sg13_hv NMOS
+at -40 C has a threshold of about 0.71 V before body effect, so en at 1.08 V
+left them in weak inversion, and the ibias switch limited the bias current to
+about half.
+
+The tail switch moved under the mirror's sources, where en gives it the whole
+supply as drive. A half-width copy stands under the bias diode, so the two
+drops are equal and the 2:1 mirror ratio holds. The ibias switch went back to
+sg13_lv at 0.15/0.13 um. The same bench then read 1.95 uA, a width of
+11.39 mV and 57 ns of core delay at slow_cold, against 11.40 mV and 57 ns
+before the change.
+
 Bench faults met on the way
 ---------------------------
 

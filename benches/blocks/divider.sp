@@ -11,7 +11,7 @@ Vdiv vddio vddio_div 0
 * Drive en through 1 kOhm with 5 ns edges, and enb from a kit lv inverter on vdd
 Ven en_src 0 PWL(0 0 1u 0 1.005u {vdd} 16u {vdd} 16.005u 0)
 Ren en_src en 1k
-XMNinv enb en 0 0 sg13_lv_nmos w=1u l=0.13u
+XMNinv enb en 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XMPinv enb en vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * Load en, enb, top_off and tap with the other blocks' gates and wiring

@@ -15,6 +15,16 @@ CORNERS = {
     "fast_hot": {"process": "ff", "vdd": 1.32, "vddio": 3.6, "temp": 125, "res": "bcs", "cap": "bcs"},
 }
 
+# crossings of the ranges, run outside CI
+# They stay out of CORNERS, which sets the corners of the committed sizing tables.
+CROSSINGS = {
+    "fast_hot_low_supply": {"process": "ff", "vdd": 1.08, "vddio": 3.6, "temp": 125, "res": "typ", "cap": "typ"},
+    "slow_cold_fast_passives": {"process": "ss", "vdd": 1.08, "vddio": 3.6, "temp": -40, "res": "bcs", "cap": "bcs"},
+    "fast_hot_slow_passives": {"process": "ff", "vdd": 1.32, "vddio": 3.6, "temp": 125, "res": "wcs", "cap": "wcs"},
+    "slow_hot": {"process": "ss", "vdd": 1.08, "vddio": 3.6, "temp": 125, "res": "typ", "cap": "typ"},
+    "fast_cold": {"process": "ff", "vdd": 1.32, "vddio": 3.6, "temp": -40, "res": "typ", "cap": "typ"},
+}
+
 DEVICES = {
     "sg13_lv_nmos": {"library": "cornerMOSlv.lib", "polarity": 1},
     "sg13_lv_pmos": {"library": "cornerMOSlv.lib", "polarity": -1},
@@ -40,9 +50,10 @@ def model_dir(kit=KIT, pdk_root=None):
 
 
 def corner(name):
-    if name not in CORNERS:
-        raise KitError(f"no corner {name!r} (known: {', '.join(CORNERS)})")
-    return CORNERS[name]
+    for table in (CORNERS, CROSSINGS):
+        if name in table:
+            return table[name]
+    raise KitError(f"no corner {name!r} (known: {', '.join([*CORNERS, *CROSSINGS])})")
 
 
 def device(name):

@@ -110,14 +110,14 @@ def test_unknown_device_and_corner_fail():
     with pytest.raises(kit.KitError):
         kit.device("sg13_lv_nfet")
     with pytest.raises(kit.KitError):
-        kit.corner("slow_hot")
+        kit.corner("slow_warm")
 
 
 def test_table_command_writes_nothing_on_bad_names(tmp_path, capsys):
     out = tmp_path / "tables"
     assert gmid.main(["--kit", "nokit", "--out", str(out)]) == 2
     assert gmid.main(["--device", "sg13_lv_nfet", "--out", str(out)]) == 2
-    assert gmid.main(["--corner", "slow_hot", "--out", str(out)]) == 2
+    assert gmid.main(["--corner", "slow_warm", "--out", str(out)]) == 2
     assert delay.main(["--gate", "inv_n9", "--out", str(out)]) == 2
     assert not out.exists()
     assert "nokit" in capsys.readouterr().err

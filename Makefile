@@ -1,13 +1,13 @@
 # SOPHY build and checks
 
 PYTHON ?= python3
-CONFIG := signoff/sophy.toml
+CONFIGS := signoff/sophy.toml signoff/sophy_core.toml
 BENCHES := trip response power enable powerup ripple taprange stress function
 JOBS ?= 8
 
-.PHONY: all deps tables tables-commit sim check test signoff clean
+.PHONY: all deps tables tables-commit layout picture crossings sim check test signoff clean
 
-all: tables
+all: tables layout
 
 # rebuild the sizing tables from ngspice sweeps
 tables:
@@ -19,10 +19,22 @@ tables-commit:
 	$(PYTHON) -m sizing.gmid --out sizing/tables --jobs $(JOBS)
 	$(PYTHON) -m sizing.delay --out sizing/tables --jobs $(JOBS)
 
+# draw the comparator core
+layout:
+	$(PYTHON) layout/sophy_comparator.py build/layout/sophy_comparator.gds
+
+# refresh the committed picture of the core
+picture: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/sophy_comparator.gds -rd png=doc/sophy_comparator_layout.png
+
+# block benches at the crossed corners, outside CI
+crossings:
+	$(PYTHON) -m sizing.crossings --out doc/crossings.rst
+
 # whole monitor at the typical corner
-sim:
+sim: layout
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner typical --samples 0 || exit 1; \
+		signoff sim signoff/sophy.toml $$bench --corner typical --samples 0 || exit 1; \
 	done
 
 deps:
@@ -31,10 +43,13 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
 
-check: deps tables test signoff
+check: deps tables layout test signoff
 
 clean:
 	rm -rf build

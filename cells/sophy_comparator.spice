@@ -2,14 +2,20 @@
 .subckt sophy_comparator inp inn nbias en outa outb vdd vss
 
 * Mirror nbias into the tail
-XMT1 tail nbias vss vss sg13_lv_nmos w=1u l=4u ; eight bias units for 2 uA, 0.25 uA/um and Vdsat 0.10 V, slow_cold table
-XMT2 tail nbias vss vss sg13_lv_nmos w=1u l=4u
-XMT3 tail nbias vss vss sg13_lv_nmos w=1u l=4u
-XMT4 tail nbias vss vss sg13_lv_nmos w=1u l=4u
-XMT5 tail nbias vss vss sg13_lv_nmos w=1u l=4u
-XMT6 tail nbias vss vss sg13_lv_nmos w=1u l=4u
-XMT7 tail nbias vss vss sg13_lv_nmos w=1u l=4u
-XMT8 tail nbias vss vss sg13_lv_nmos w=1u l=4u
+XMT1 tail nbias foot vss sg13_lv_nmos w=1u l=4u ; eight bias units for 2 uA, 0.25 uA/um and Vdsat 0.10 V, slow_cold table
+XMT2 tail nbias foot vss sg13_lv_nmos w=1u l=4u
+XMT3 tail nbias foot vss sg13_lv_nmos w=1u l=4u
+XMT4 tail nbias foot vss sg13_lv_nmos w=1u l=4u
+XMT5 tail nbias foot vss sg13_lv_nmos w=1u l=4u
+XMT6 tail nbias foot vss sg13_lv_nmos w=1u l=4u
+XMT7 tail nbias foot vss sg13_lv_nmos w=1u l=4u
+XMT8 tail nbias foot vss sg13_lv_nmos w=1u l=4u
+
+* Open the tail while disabled
+* The switch sits under the mirror, where en gives it the whole supply as drive, and the
+* bias diode stands on a half-width copy, so the two drops cancel. It is hv because the lv
+* mirror leaks about 0.2 uA at Vgs 0 at fast_hot and the pair would pass that from outb.
+XMTS foot en vss vss sg13_hv_nmos w=4u l=0.45u ; 22 uA/um at Vgs 1.08 V, slow_cold table, a few mV at 2 uA; 48 pA/um off at fast_hot
 
 * Steer the tail with the input pair
 XM1A outa inp tail vss sg13_lv_nmos w=3u l=2u ; 24 um2 a side for 1.13 mV pair sigma, gm/ID 27 at 0.083 uA/um, typical table
@@ -54,10 +60,5 @@ XM6G outb outa vdd vdd sg13_lv_pmos w=0.8u l=2u
 * Clamp both outputs while disabled
 XM7 outa en vdd vdd sg13_lv_pmos w=0.3u l=1u
 XM8 outb en vdd vdd sg13_lv_pmos w=0.3u l=1u
-
-* Estimate wiring
-Cwire_outa outa vss 3f ; about 30 um of Metal1 and Metal2 over the load row
-Cwire_outb outb vss 3f ; same route length as outa
-Cwire_tail tail vss 2f ; about 20 um of Metal1 under the pair
 
 .ends

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""SOPHY comparator core layout"""
+import pathlib
+import sys
+
+import gdstk
+
+ACTIV, GATPOLY, CONT, METAL1, PSD, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (19, 0), (10, 0)
+VIA2, METAL3, NWELL, THICKGATEOX = (29, 0), (30, 0), (31, 0), (44, 0)
+# Magic reads labels from the text purpose of the pin layers (datatype 25).
+TEXT = 25
+
+# Side A's load units as (row, position from the centre line), side B mirrored.
+# An empty slot is drawn as a dummy on vdd, and the two slots that share a drain
+# (positions 2k and 2k + 1 of one row) must be filled or left empty together.
+DIODE_UNITS = 5
+CROSS_UNITS = 7
+DIODE_SLOTS = [("upper", 0), ("upper", 1), ("upper", 3), ("lower", 1), ("lower", 3)]
+CROSS_SLOTS = [("upper", 2), ("upper", 4), ("upper", 5), ("lower", 0), ("lower", 2), ("lower", 4), ("lower", 5)]
+
+lib = gdstk.Library("sophy", unit=1e-6, precision=1e-9)
+top = lib.new_cell("sophy_comparator")
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def ring(layer, x, y0, y1, w):
+    """A ring of width w whose outer edge is x = +-x, y = y0 and y = y1."""
+    rect(layer, -x, y0, x, y0 + w)
+    rect(layer, -x, y1 - w, x, y1)
+    rect(layer, -x, y0, -x + w, y1)
+    rect(layer, x - w, y0, x, y1)
+
+
+def label(text, layer, x, y):
+    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
+
+
+def cut(x, y, layer=CONT, size=0.16):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(x, y):  # Metal1 and Metal2 around it come from the wires that it joins
+    cut(x, y, VIA1, 0.19)
+
+
+def via2(x, y):
+    cut(x, y, VIA2, 0.19)
+
+
+def stack(x, y):
+    """Metal1 pad on a poly contact up to Metal3."""
+    rect(METAL1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+    via1(x, y)
+    rect(METAL2, x - 0.25, y - 0.145, x + 0.25, y + 0.145)
+    via2(x, y)
+
+
+def m1(x, ya, yb, half=0.13):
+    rect(METAL1, x - half, ya, x + half, yb)
+
+
+def cuts_along(a0, a1, pitch=0.5):
+    """Centres of contacts along a0..a1, 0.07 in from both ends."""
+    n = int((a1 - a0 - 0.14 - 0.16) / pitch + 1e-6) + 1
+    start = (a0 + a1) / 2 - (n - 1) * pitch / 2
+    return [start + i * pitch for i in range(n)]
+
+
+def column(x, ya, yb, reach=()):
+    """Contacts across the diffusion ya..yb at x, under Metal1 that also reaches the y values in reach."""
+    ys = cuts_along(ya, yb, 0.34)
+    for y in ys:
+        cut(x, y)
+    m1(x, min([ys[0] - 0.13, *reach]), max([ys[-1] + 0.13, *reach]))
+
+
+def gate(x0, x1, ya, yb, pad):
+    """Poly over the diffusion ya..yb; a contact on the pad side (+1 above, -1 below). Returns its centre."""
+    rect(GATPOLY, x0, ya - (0.38 if pad < 0 else 0.18), x1, yb + (0.38 if pad > 0 else 0.18))
+    x, y = (x0 + x1) / 2, (yb + 0.23 if pad > 0 else ya - 0.23)
+    cut(x, y)
+    return x, y
+
+
+def gates_and_nodes(l, count, sd=0.40):
+    """A row symmetric about x = 0 with an even count of gates: gate spans and contact columns, left to right.
+    The end columns sit 0.2 from their gate, and the diffusion ends 0.15 beyond them."""
+    half = [(sd / 2 + i * (l + sd), sd / 2 + i * (l + sd) + l) for i in range(count // 2)]
+    spans = [(-b, -a) for a, b in reversed(half)] + half
+    outer = half[-1][1] + 0.2
+    nodes = [-outer] + [(-b - sd / 2) for a, b in reversed(half[:-1])] + [0.0] + [b + sd / 2 for a, b in half[:-1]] + [outer]
+    return spans, nodes
+
+
+def nmos_dummy(s, x_in, ya, w, l, pad, ring_x):
+    """A dummy island on vss at the end of an NMOS row (s = -1 left, +1 right): drain, source and gate on one
+    Metal1 frame, joined to the substrate-tie ring at the row's middle."""
+    x_out = x_in + 0.35 + l + 0.35
+    rect(ACTIV, s * x_in, ya, s * x_out, ya + w)
+    gx, gy = gate(s * (x_in + 0.35), s * (x_in + 0.35 + l), ya, ya + w, pad)
+    column(s * (x_in + 0.15), ya, ya + w, [gy])
+    column(s * (x_out - 0.15), ya, ya + w, [gy])
+    rect(METAL1, s * (x_in + 0.02), gy - 0.13, s * (x_out - 0.02), gy + 0.13)
+    rect(METAL1, s * (x_out - 0.28), ya + w / 2 - 0.15, s * ring_x, ya + w / 2 + 0.15)
+
+
+# floorplan, bottom up
+RING_W = 0.36            # Activ width of both tie rings
+SUB_X, SUB_Y0 = 23.36, 0.0  # outer edge of the substrate-tie ring
+SW_Y0, SW_W, SW_L = 1.2, 2.0, 0.45  # hv tail switch, two fingers of 2 um
+FOOT_Y, NBIAS_Y = 3.75, 4.35  # Metal2 tracks under the tail row
+TAIL_Y0, TAIL_W, TAIL_L = 5.0, 1.0, 4.0
+TAILBAR_Y = 6.55         # Metal1 tail bars
+INN_T, INP_T = 7.15, 7.75  # Metal2 input tracks under the lower pair row
+P2_Y0, P1_Y0, PAIR_W, PAIR_L = 8.5, 12.5, 3.0, 2.0
+PBAR_Y = 11.95           # Metal1 tail bar between the pair rows
+IN_D = 16.25             # Metal2 input track over the upper pair row (inp left, inn right)
+NW_Y0, NW_X = 16.6, 17.96
+TIE_X, TIE_Y0, TIE_Y1 = 17.66, 16.9, 24.78  # outer edge of the n+ well-tie ring
+CLAMP_Y0, CLAMP_W, CLAMP_L = 17.9, 0.3, 1.0
+L_Y0, U_Y0, LOAD_W, LOAD_L = 20.1, 21.9, 0.8, 2.0
+BUS = (21.0, 21.8)       # Metal1 vdd bus between the load rows
+# outa and outb: Metal2 tracks over the whole load width, each channel the other's mirror
+TRACKS = {"upper": {"outa": 23.45, "outb": 24.05}, "lower": {"outb": 19.35, "outa": 18.75}}
+STUB_END = {"upper": 24.05 + 0.145, "lower": 18.75 - 0.145}  # every channel stub runs to the far track
+SHIELDS = (18.2, 24.6)   # vdd on Metal2 beyond each far track, so both channels see the same outside
+NW_Y1 = TIE_Y1 + 0.3
+SUB_Y1 = NW_Y1 + 0.3 + RING_W
+RISER_TOP = 24.2         # Metal3 risers of the pair drains end on the far outb track
+
+# substrate-tie ring (vss)
+ring(ACTIV, SUB_X, SUB_Y0, SUB_Y1, RING_W)
+# p+ implant of the substrate-tie ring, the only p+ substrate tie of the core
+ring(PSD, SUB_X + 0.1, SUB_Y0 - 0.1, SUB_Y1 + 0.1, RING_W + 0.2)
+ring(METAL1, SUB_X - 0.03, SUB_Y0 + 0.03, SUB_Y1 - 0.03, RING_W - 0.06)
+for x in cuts_along(-SUB_X + RING_W, SUB_X - RING_W):
+    cut(x, SUB_Y0 + RING_W / 2)
+    cut(x, SUB_Y1 - RING_W / 2)
+for y in cuts_along(SUB_Y0 + RING_W, SUB_Y1 - RING_W):
+    cut(-SUB_X + RING_W / 2, y)
+    cut(SUB_X - RING_W / 2, y)
+label("vss", METAL1, 0, SUB_Y0 + RING_W / 2)
+
+# NWell and its n+ tie ring (vdd)
+rect(NWELL, -NW_X, NW_Y0, NW_X, NW_Y1)
+ring(ACTIV, TIE_X, TIE_Y0, TIE_Y1, RING_W)
+ring(METAL1, TIE_X - 0.03, TIE_Y0 + 0.03, TIE_Y1 - 0.03, RING_W - 0.06)
+for x in cuts_along(-TIE_X + RING_W, TIE_X - RING_W):
+    cut(x, TIE_Y0 + RING_W / 2)
+    cut(x, TIE_Y1 - RING_W / 2)
+for y in cuts_along(TIE_Y0 + RING_W, TIE_Y1 - RING_W):
+    cut(-TIE_X + RING_W / 2, y)
+    cut(TIE_X - RING_W / 2, y)
+label("vdd", METAL1, 0, TIE_Y1 - RING_W / 2)
+
+# hv tail switch XMTS (2 x 2/0.45)
+rect(ACTIV, -1.0, SW_Y0, 1.0, SW_Y0 + SW_W)
+rect(THICKGATEOX, -1.4, SW_Y0 - 0.45, 1.4, SW_Y0 + SW_W + 0.4)
+rect(GATPOLY, -0.2 - SW_L, SW_Y0 - 0.53, 0.2 + SW_L, SW_Y0 - 0.08)  # joins both gates under the diffusion
+for s in (-1, 1):
+    rect(GATPOLY, s * 0.2, SW_Y0 - 0.53, s * (0.2 + SW_L), SW_Y0 + SW_W + 0.18)
+    column(s * 0.85, SW_Y0, SW_Y0 + SW_W, [SUB_Y0 + 0.18])  # sources on the vss ring
+cut(0, SW_Y0 - 0.36)
+stack(0, SW_Y0 - 0.36)   # en, clear of the foot strap above
+column(0, SW_Y0, SW_Y0 + SW_W, [TAIL_Y0 + 0.5])  # foot, up to the tail row's middle node
+
+# tail mirror row XMT1..8 (1/4)
+spans, nodes = gates_and_nodes(TAIL_L, 8)
+rect(ACTIV, nodes[0] - 0.15, TAIL_Y0, nodes[-1] + 0.15, TAIL_Y0 + TAIL_W)
+for x0, x1 in spans:
+    gx, gy = gate(x0, x1, TAIL_Y0, TAIL_Y0 + TAIL_W, -1)
+    m1(gx, NBIAS_Y - 0.145, gy + 0.13)
+    via1(gx, NBIAS_Y)
+for i, x in enumerate(nodes):
+    if i % 2 == 0:       # foot
+        column(x, TAIL_Y0, TAIL_Y0 + TAIL_W, [FOOT_Y - 0.145])
+        via1(x, FOOT_Y)
+    else:                # tail
+        column(x, TAIL_Y0, TAIL_Y0 + TAIL_W, [TAILBAR_Y + 0.15])
+for s in (-1, 1):
+    nmos_dummy(s, nodes[-1] + 0.15 + 0.21, TAIL_Y0, TAIL_W, TAIL_L, -1, SUB_X - 0.03)
+    rect(METAL1, s * 4.27, TAILBAR_Y - 0.15, s * 13.33, TAILBAR_Y + 0.15)
+rect(METAL2, -nodes[-1] - 0.13, FOOT_Y - 0.15, nodes[-1] + 0.13, FOOT_Y + 0.15)
+rect(METAL2, -22.0, NBIAS_Y - 0.15, 22.0, NBIAS_Y + 0.15)
+label("foot", METAL2, 8.8, FOOT_Y)
+label("nbias", METAL2, -21.5, NBIAS_Y)
+label("tail", METAL1, 8.8, TAILBAR_Y)
+
+# input pair XM1A..D, XM2A..D (3/2), AABB over BBAA
+spans, nodes = gates_and_nodes(PAIR_L, 4)
+for y0, order, pad in ((P1_Y0, "AABB", 1), (P2_Y0, "BBAA", -1)):
+    y1, far = y0 + PAIR_W, (IN_D + 0.145 if pad > 0 else INN_T - 0.145)
+    rect(ACTIV, nodes[0] - 0.15, y0, nodes[-1] + 0.15, y1)
+    for side, (x0, x1) in zip(order, spans):
+        gx, gy = gate(x0, x1, y0, y1, pad)
+        m1(gx, min(gy - 0.13, far), max(gy + 0.13, far))
+        via1(gx, IN_D if pad > 0 else (INP_T if side == "A" else INN_T))
+    for i in (0, 2, 4):  # tail: to the bar between the rows; the lower row's ends also to the tail bars below
+        column(nodes[i], y0, y1, [PBAR_Y] + ([TAILBAR_Y - 0.15] if pad < 0 and i != 2 else []))
+    for i in (1, 3):     # drains: Via1, a Metal2 jog over the gate and a Metal3 riser to the load channels
+        x, ym = nodes[i], y0 + PAIR_W / 2
+        column(x, y0, y1)
+        jog = x + (0.8 if pad > 0 else -0.8) * (1 if x < 0 else -1)
+        via1(x, ym)
+        rect(METAL2, min(x, jog) - 0.15, ym - 0.2, max(x, jog) + 0.15, ym + 0.2)
+        via2(jog, ym)
+        rect(METAL3, jog - 0.15, ym - 0.145, jog + 0.15, RISER_TOP)
+        net = "outa" if order[i - 1] == "A" else "outb"
+        for row in ("upper", "lower"):
+            via2(jog, TRACKS[row][net])
+    for s in (-1, 1):
+        nmos_dummy(s, nodes[-1] + 0.15 + 0.21, y0, PAIR_W, PAIR_L, pad, SUB_X - 0.03)
+rect(METAL1, nodes[0] - 0.13, PBAR_Y - 0.15, nodes[-1] + 0.13, PBAR_Y + 0.15)
+rect(METAL2, -21.15, IN_D - 0.15, spans[1][0] + 1.2, IN_D + 0.15)     # inp over the upper row
+rect(METAL2, spans[2][1] - 1.2, IN_D - 0.15, 21.15, IN_D + 0.15)     # inn
+rect(METAL2, -21.15, INP_T - 0.15, spans[3][1] - 0.8, INP_T + 0.15)  # inp under the lower row
+rect(METAL2, spans[0][0] + 0.8, INN_T - 0.15, 21.15, INN_T + 0.15)   # inn
+rect(METAL2, -21.15, INP_T - 0.15, -20.85, IN_D + 0.15)  # inp enters on the left
+rect(METAL2, 20.85, INN_T - 0.15, 21.15, IN_D + 0.15)    # inn enters on the right
+label("inp", METAL2, -21.0, 12.0)
+label("inn", METAL2, 21.0, 12.0)
+
+# clamps XM7 (left, outa) and XM8 (right, outb)
+rect(GATPOLY, -0.7 - CLAMP_L, CLAMP_Y0 - 0.4, 0.7 + CLAMP_L, CLAMP_Y0 - 0.08)  # joins both gates under the diffusion
+cut(0, CLAMP_Y0 - 0.23)
+stack(0, CLAMP_Y0 - 0.23)  # en
+rect(METAL3, -0.15, SW_Y0 - 0.51, 0.15, CLAMP_Y0 - 0.08)    # en between switch and clamps
+label("en", METAL3, 0, 10.0)
+for s, net in ((-1, "outa"), (1, "outb")):
+    rect(ACTIV, s * 0.35, CLAMP_Y0, s * 2.05, CLAMP_Y0 + CLAMP_W)
+    rect(GATPOLY, s * 0.7, CLAMP_Y0 - 0.4, s * (0.7 + CLAMP_L), CLAMP_Y0 + CLAMP_W + 0.18)
+    column(s * 1.9, CLAMP_Y0, CLAMP_Y0 + CLAMP_W, [TIE_Y0 + 0.18])   # source on the well-tie ring
+    column(s * 0.5, CLAMP_Y0, CLAMP_Y0 + CLAMP_W, [TRACKS["lower"]["outb"] + 0.145])
+    via1(s * 0.5, TRACKS["lower"][net])
+
+# PMOS loads XM3..XM6 (0.8/2) in two rows
+kinds = {slot: "diode" for slot in DIODE_SLOTS[:DIODE_UNITS]} | {slot: "cross" for slot in CROSS_SLOTS[:CROSS_UNITS]}
+spans, nodes = gates_and_nodes(LOAD_L, 14)
+rect(METAL1, -TIE_X + 0.03, BUS[0], TIE_X - 0.03, BUS[1])
+label("outa", METAL2, -8.0, TRACKS["upper"]["outa"])
+label("outb", METAL2, 8.0, TRACKS["upper"]["outb"])
+for row, y0, pad in (("upper", U_Y0, 1), ("lower", L_Y0, -1)):
+    y1 = y0 + LOAD_W
+    rect(ACTIV, nodes[0] - 0.15, y0, nodes[-1] + 0.15, y1)
+    rect(METAL2, -17.0, TRACKS[row]["outa"] - 0.15, 17.0, TRACKS[row]["outa"] + 0.15)
+    rect(METAL2, -17.0, TRACKS[row]["outb"] - 0.15, 17.0, TRACKS[row]["outb"] + 0.15)
+    bus = BUS[0] + 0.1 if pad > 0 else BUS[1] - 0.1
+
+    def unit(k):
+        """(side, kind) of gate k; the two end gates are dummies."""
+        if k in (0, 13):
+            return None, "dummy"
+        left, position = k <= 6, (6 - k if k <= 6 else k - 7)
+        side = "A" if left == (row == "upper") else "B"
+        return side, kinds.get((row, position), "dummy")
+
+    for k, (x0, x1) in enumerate(spans):
+        side, kind = unit(k)
+        own, other = ("outa", "outb") if side == "A" else ("outb", "outa")
+        net = {"diode": own, "cross": other, "dummy": "vdd"}[kind]
+        gx, gy = gate(x0, x1, y0, y1, pad if net != "vdd" else -pad)
+        if net == "vdd":
+            m1(gx, min(gy - 0.13, bus), max(gy + 0.13, bus))
+        else:
+            m1(gx, min(gy - 0.13, STUB_END[row]), max(gy + 0.13, STUB_END[row]))
+            via1(gx, TRACKS[row][net])
+    for j, x in enumerate(nodes):
+        if j in (6, 8, 4, 10, 2, 12):  # drains, each shared by two units of one side
+            pair = [unit(j - 1), unit(j)]
+            if len({kind == "dummy" for _, kind in pair}) > 1:
+                sys.exit(f"{row} row: a dummy shares its drain with a unit at node {j}; fill slots in pairs")
+            net = "vdd" if pair[0][1] == "dummy" else ("outa" if pair[0][0] == "A" else "outb")
+        else:
+            net = "vdd"
+        if net == "vdd":
+            column(x, y0, y1, [bus])
+        else:
+            column(x, y0, y1, [STUB_END[row]])
+            via1(x, TRACKS[row][net])
+rect(PSD, -17.15, CLAMP_Y0 - 0.3, 17.15, U_Y0 + LOAD_W + 0.3)  # p+ implant of the loads and clamps
+for y in SHIELDS:  # vdd shields, tied to the well-tie ring at both ends
+    rect(METAL2, -TIE_X + 0.03, y - 0.15, TIE_X - 0.03, y + 0.15)
+    for s in (-1, 1):
+        via1(s * (TIE_X - RING_W / 2), y)
+
+out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/sophy_comparator.gds")
+out.parent.mkdir(parents=True, exist_ok=True)
+lib.write_gds(out)
+print(f"wrote {out}: {2 * (SUB_X + 0.1):.2f} x {SUB_Y1 - SUB_Y0 + 0.2:.2f} um")

@@ -1,0 +1,70 @@
+"""Wiring capacitance of outa and outb"""
+
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "layout"))
+
+import wiring  # noqa: E402
+from wiring import WiringError  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "wiring_core.spice"
+SCRIPT = ROOT / "layout" / "wiring.py"
+
+
+def netlist(outa_ff, outb_ff):
+    return f"C0 outa vss {outa_ff}f\nC1 outb vss {outb_ff}f\n"
+
+
+def test_known_answer():
+    figures = wiring.figures(CASE.read_text())
+    assert figures["outa_ff"] == pytest.approx(2.25)
+    assert figures["outb_ff"] == pytest.approx(2.20)
+    assert figures["difference_pct"] == pytest.approx(100 * 0.05 / 2.25)
+
+
+def test_units():
+    assert wiring.value("2f") == pytest.approx(2e-15)
+    assert wiring.value("450a") == pytest.approx(4.5e-16)
+    assert wiring.value("1.2e-15") == pytest.approx(1.2e-15)
+    assert wiring.value("0.003p") == pytest.approx(3e-15)
+
+
+def test_difference_in_both_orders():
+    larger_a = wiring.figures(netlist(4.0, 2.0))
+    larger_b = wiring.figures(netlist(2.0, 4.0))
+    assert larger_a["difference_pct"] == pytest.approx(50.0)
+    assert larger_b["difference_pct"] == pytest.approx(50.0)
+    assert larger_a["outa_ff"] == pytest.approx(4.0)
+    assert larger_b["outb_ff"] == pytest.approx(4.0)
+
+
+def test_missing_net_fails():
+    with pytest.raises(WiringError, match="outb"):
+        wiring.figures("C0 outa vss 1f\nC1 tail vss 1f\n")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(WiringError, match="not a SPICE number"):
+        wiring.figures("C0 outa vss one\nC1 outb vss 1f\n")
+
+
+def test_no_capacitor_fails():
+    with pytest.raises(WiringError, match="no capacitor"):
+        wiring.figures("X0 outa inp tail vss sg13_lv_nmos w=3u l=2u\n")
+
+
+def test_command_line(tmp_path):
+    result = subprocess.run([sys.executable, SCRIPT, CASE], capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "outa_ff = 2.25" in result.stdout
+    missing = subprocess.run([sys.executable, SCRIPT, tmp_path / "none.spice"], capture_output=True, text=True)
+    assert missing.returncode != 0
+    assert missing.stdout == ""
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_bytes(b"\xff\xfe\x00C0 outa")
+    assert subprocess.run([sys.executable, SCRIPT, garbled], capture_output=True, text=True).returncode != 0

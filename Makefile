@@ -5,7 +5,7 @@ CONFIGS := signoff/sophy.toml signoff/sophy_core.toml
 BENCHES := trip response power enable powerup ripple taprange stress function
 JOBS ?= 8
 
-.PHONY: all deps tables tables-commit layout picture crossings sim check test signoff clean
+.PHONY: all deps tables tables-commit layout rules picture crossings sim check test signoff clean
 
 all: tables layout
 
@@ -22,6 +22,10 @@ tables-commit:
 # draw the comparator core
 layout:
 	$(PYTHON) layout/sophy_comparator.py build/layout/sophy_comparator.gds
+
+# measure LU.b and the wide-metal spacing on the core
+rules: layout
+	$(PYTHON) layout/rules.py --check build/layout/sophy_comparator.gds
 
 # refresh the committed picture of the core
 picture: layout
@@ -49,7 +53,7 @@ signoff: layout
 		signoff run $$config || exit 1; \
 	done
 
-check: deps tables layout test signoff
+check: deps tables layout rules test signoff
 
 clean:
 	rm -rf build

@@ -42,7 +42,7 @@ XM4E outb outb vdd vdd sg13_lv_pmos w=0.8u l=2u
 * Cross-couple the loads
 * Alpha is 7/5 rather than the weak-inversion 1.2 because drain feedback in the
 * input pair (25 to 30 mV/V at L = 2 um) takes about 4 mV off each trip at typical.
-XM5A outa outb vdd vdd sg13_lv_pmos w=0.8u l=2u ; width 14.2 mV at typical, 11.4 at slow_cold, 16.5 at fast_hot
+XM5A outa outb vdd vdd sg13_lv_pmos w=0.8u l=2u ; width on the extracted core 14.3 mV typical, 11.5 slow_cold, 16.5 fast_hot (CI run in the README)
 XM5B outa outb vdd vdd sg13_lv_pmos w=0.8u l=2u
 XM5C outa outb vdd vdd sg13_lv_pmos w=0.8u l=2u
 XM5D outa outb vdd vdd sg13_lv_pmos w=0.8u l=2u

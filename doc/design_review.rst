@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reading, with hand calculations
 from the kit's model cards. The table keeps each finding with its failing case,
 its severity, the fix, and the bench or test that now covers it. A second
-reading of the plan added the last row. Figures named here are schematic
-figures of the CI run listed in the README.
+reading of the plan added row S1, and a reading of the plan for the drawn core,
+the model and the datasheet added R10 to R14. Figures named here come from the
+CI run listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -96,9 +97,58 @@ figures of the CI run listed in the README.
        about 20 fF to the falling load node (about 18 ns at fast_hot) or shift
        the trip unseen.
      - Blocks the extracted rows once the core is drawn
-     - When the core is drawn, sophy_comparator gets its layout key in the
-       signoff configuration, so every bench, trip and response included,
-       simulates its extracted netlist at every corner while the other blocks
-       stay schematic. signoff extracts the netlist in the same run, so it is
-       never stale, and a missing layout fails the run.
-     - Not built yet: the core layout stands in ``signoff/pending``
+     - sophy_comparator has its layout key in the signoff configuration, so
+       every bench, trip and response included, simulates its extracted
+       netlist at every corner while the other blocks stay schematic. signoff
+       extracts the netlist in the same run, so it is never stale, and a
+       missing layout fails the run.
+     - Every bench of ``signoff/sophy.toml``; the extracted load nodes carry
+       about 33 fF each, and the response at fast_hot rose from 83 to 98 ns
+   * - R10
+     - A mirror about the centre line maps ABBA onto ABBA, so the mirror image
+       of the outa route lands on side A's drains again and shorts outb onto
+       outa, or the two routes are drawn differently.
+     - Blocks the drawn core
+     - The pair is a cross-quad (AABB over BBAA) and the loads follow the same
+       scheme, so one mirror swaps A and B everywhere. outa and outb run on
+       neighbouring full-width Metal2 tracks in two channels of opposite
+       order, because a route that crosses the centre line maps onto itself.
+       A vdd shield beyond each outer track gives both nets the same
+       surroundings.
+     - LVS match in ``signoff/sophy_core.toml``; ``equal_wiring`` row,
+       0.23 % between outa and outb
+   * - R11
+     - On the trip ramp a 100 ns delay moves the edge by 0.01 mV, so a delay
+       fitted there is never measured, and trips read at the flag edge carry
+       the transistors' kickback, which the model lacks.
+     - Risks model_agreement
+     - Trips come from a slow ramp read 1 us before each edge, the delay from
+       the response step, and agreement is judged on the static falling trip,
+       with the delay error printed apart.
+     - Not built yet: the model bench stands in ``signoff/pending``
+   * - R12
+     - With the cross-coupled pair equal to the diode pair the model is
+       refitted to about 0 mV width and still agrees within 1 mV, so the
+       fault moves no model figure that fails.
+     - Blocks a required fault
+     - A row of the project's own holds model.width_mv to 8 to 20 mV, and a
+       second fault entry with the same patch must fail it. The model accepts
+       a width of zero.
+     - Not built yet: the model width row and its fault stand in
+       ``signoff/pending``
+   * - R13
+     - A 12 um wide Metal2 line 0.30 um from its neighbour over a 15 um run
+       passes a 0.24 um check but breaks the kit's 0.6 um rule.
+     - Risks the rule script
+     - The 0.6 um case is measured on Metal1 and on Metal2 to Metal5.
+     - ``test_mnf_flags_a_wide_line_0p3um_from_its_neighbour`` on every
+       metal from Metal1 to Metal5, and ``test_mnf_passes_at_0p6um`` on Metal1
+       and Metal2
+   * - R14
+     - signoff's values exist only at typical, slow_cold and fast_hot, where
+       process, supply and temperature move together, so a curve against
+       temperature drawn from them mixes all three.
+     - Risks the datasheet
+     - Curves come from a recorded sweep that holds the other conditions
+       fixed, and waveforms from the run folder of a named run.
+     - Not built yet: the datasheet stands in ``signoff/pending``

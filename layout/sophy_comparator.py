@@ -74,6 +74,18 @@ def cuts_along(a0, a1, pitch=0.5):
     return [start + i * pitch for i in range(n)]
 
 
+def tie_ring(x, y0, y1):
+    """Activ and Metal1 rings with contacts all round; the implant is drawn apart."""
+    ring(ACTIV, x, y0, y1, RING_W)
+    ring(METAL1, x - 0.03, y0 + 0.03, y1 - 0.03, RING_W - 0.06)
+    for along in cuts_along(-x + RING_W, x - RING_W):
+        cut(along, y0 + RING_W / 2)
+        cut(along, y1 - RING_W / 2)
+    for along in cuts_along(y0 + RING_W, y1 - RING_W):
+        cut(-x + RING_W / 2, along)
+        cut(x - RING_W / 2, along)
+
+
 def column(x, ya, yb, reach=()):
     """Contacts across the diffusion ya..yb at x, under Metal1 that also reaches the y values in reach."""
     ys = cuts_along(ya, yb, 0.34)
@@ -137,28 +149,14 @@ SUB_Y1 = NW_Y1 + 0.3 + RING_W
 RISER_TOP = 24.2         # Metal3 risers of the pair drains end on the far outb track
 
 # substrate-tie ring (vss)
-ring(ACTIV, SUB_X, SUB_Y0, SUB_Y1, RING_W)
+tie_ring(SUB_X, SUB_Y0, SUB_Y1)
 # p+ implant of the substrate-tie ring, the only p+ substrate tie of the core
 ring(PSD, SUB_X + 0.1, SUB_Y0 - 0.1, SUB_Y1 + 0.1, RING_W + 0.2)
-ring(METAL1, SUB_X - 0.03, SUB_Y0 + 0.03, SUB_Y1 - 0.03, RING_W - 0.06)
-for x in cuts_along(-SUB_X + RING_W, SUB_X - RING_W):
-    cut(x, SUB_Y0 + RING_W / 2)
-    cut(x, SUB_Y1 - RING_W / 2)
-for y in cuts_along(SUB_Y0 + RING_W, SUB_Y1 - RING_W):
-    cut(-SUB_X + RING_W / 2, y)
-    cut(SUB_X - RING_W / 2, y)
 label("vss", METAL1, 0, SUB_Y0 + RING_W / 2)
 
 # NWell and its n+ tie ring (vdd)
 rect(NWELL, -NW_X, NW_Y0, NW_X, NW_Y1)
-ring(ACTIV, TIE_X, TIE_Y0, TIE_Y1, RING_W)
-ring(METAL1, TIE_X - 0.03, TIE_Y0 + 0.03, TIE_Y1 - 0.03, RING_W - 0.06)
-for x in cuts_along(-TIE_X + RING_W, TIE_X - RING_W):
-    cut(x, TIE_Y0 + RING_W / 2)
-    cut(x, TIE_Y1 - RING_W / 2)
-for y in cuts_along(TIE_Y0 + RING_W, TIE_Y1 - RING_W):
-    cut(-TIE_X + RING_W / 2, y)
-    cut(TIE_X - RING_W / 2, y)
+tie_ring(TIE_X, TIE_Y0, TIE_Y1)
 label("vdd", METAL1, 0, TIE_Y1 - RING_W / 2)
 
 # hv tail switch XMTS (2 x 2/0.45)

@@ -94,6 +94,32 @@ sg13_lv at 0.15/0.13 um. The same bench then read 1.95 uA, a width of
 11.39 mV and 57 ns of core delay at slow_cold, against 11.40 mV and 57 ns
 before the change.
 
+Unequal wiring of outa and outb in the first drawn core
+-------------------------------------------------------
+
+In the first drawing of the core the two Metal2 channels of the load rows were
+mirror images, but the far track of each channel had open space beyond it
+while the near track had its neighbour on one side. ``layout/wiring.py`` read
+1.35 % between the wiring capacitance of outa and outb on the extracted
+netlist of that drawing, against 2 % in the ``equal_wiring`` row. A vdd shield
+on Metal2 was placed beyond each far track and tied to the well-tie ring at
+both ends. The ``equal_wiring`` row of ``signoff run signoff/sophy_core.toml``
+then read 0.23 % (33.39 fF on outa, 33.47 fF on outb).
+
+Operating point reached only through the transient fallback at slow_cold
+------------------------------------------------------------------------
+
+After the power-down repair, ngspice's dynamic and true gmin stepping and its
+source stepping all fail at slow_cold in the function and stress benches and
+in trip sample 9, and the operating point comes from ngspice's transient
+fallback ("Transient op finished successfully" in the run log). The function
+bench starts with every rail at 0 V, so most nodes are set only by leakage.
+``signoff sim signoff/sophy.toml function --corner slow_cold --samples 0``
+shows the same on the schematic core and on the extracted core, and the same
+command on the cells before the repair converged by dynamic gmin stepping. The
+benches' own checks pass on the points found (0 errors in 212 checks of the
+function bench). No fix was made, and the cause was not isolated further.
+
 Bench faults met on the way
 ---------------------------
 

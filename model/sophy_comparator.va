@@ -1,0 +1,45 @@
+// SOPHY comparator behavioural model
+
+`include "disciplines.vams"
+
+module sophy_comparator_va(inp, inn, en, flag, vdd, vss);
+    inout inp, inn, en, flag, vdd, vss;
+    electrical inp, inn, en, flag, vdd, vss;
+    electrical state;
+
+    // trips as inp - inn, delay from a 20 mV overdrive step to the flag at vdd/2
+    parameter real vfall = -7m;
+    parameter real vrise = 7m from [-1:1];
+    parameter real delay = 80n from (0:inf);
+    parameter real vsmooth = 10u from (0:inf);
+    parameter real rout = 10 from (0:inf);
+
+    real midpoint, half, feedback, fold, tau, drive, enabled;
+    integer step;
+
+    analog begin
+        // centre and half width, zero width allowed
+        midpoint = (vfall + vrise) / 2;
+        half = max(vrise - vfall, 0) / 2;
+
+        // Choose the feedback so that the fold of x = tanh((u + feedback x) / vsmooth)
+        // lands exactly on the trip, because the smooth state folds a little early.
+        feedback = half;
+        if (half > 4 * vsmooth) begin
+            for (step = 0; step < 12; step = step + 1) begin
+                fold = sqrt(1 - vsmooth / feedback);
+                feedback = (half + vsmooth * 0.5 * ln((1 + fold) / (1 - fold))) / fold;
+            end
+        end
+
+        // state: tau dx/dt = tanh((u + feedback x) / vsmooth) - x
+        tau = delay / ln(2);
+        I(state) <+ V(state) - tanh((V(inp, inn) - midpoint + feedback * V(state)) / vsmooth);
+        I(state) <+ ddt(tau * V(state));
+
+        // flag follows the state, held low while en is low
+        enabled = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / 20m));
+        drive = V(vdd, vss) * enabled * (1 + V(state)) / 2;
+        I(flag, vss) <+ (V(flag, vss) - drive) / rout;
+    end
+endmodule

@@ -120,6 +120,50 @@ command on the cells before the repair converged by dynamic gmin stepping. The
 benches' own checks pass on the points found (0 errors in 212 checks of the
 function bench). No fix was made, and the cause was not isolated further.
 
+Stretch width window of 12 to 16 mV missed at both ends
+-------------------------------------------------------
+
+The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.46 mV)
+and at fast_hot (16.52 mV) on the extracted core in the CI run of
+2026-12-25. The width follows absolute temperature, so the ratio of the
+fast_hot width to the slow_cold width stays near 1.44 while the window allows
+16/12 = 1.33. Three changes were tried with
+``python3 -m sizing.run benches/blocks/comparator.sp`` at typical, slow_cold and
+fast_hot, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - typical
+     - slow_cold
+     - fast_hot
+     - Ratio
+   * - none (cross-coupled units 0.8 um, alpha 7/5)
+     - 14.21 mV
+     - 11.38 mV
+     - 16.45 mV
+     - 1.45
+   * - cross-coupled units 0.829 um (alpha 1.45)
+     - 16.33 mV
+     - 13.11 mV
+     - 18.78 mV
+     - 1.43
+   * - cross-coupled units 0.857 um (alpha 1.5)
+     - 18.33 mV
+     - 14.86 mV
+     - 20.95 mV
+     - 1.41
+   * - every load unit 0.4 um wide (alpha 7/5, loads nearer moderate inversion)
+     - 12.67 mV
+     - 10.12 mV
+     - 14.68 mV
+     - 1.45
+
+No change brought the ratio near 1.33, so none meets both ends, and the design
+keeps alpha 7/5, which centres the binding 8 to 20 mV row. The row stays unmet
+in ``signoff/pending``.
+
 Bench faults met on the way
 ---------------------------
 

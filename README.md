@@ -54,7 +54,7 @@ The comparator core alone, in `signoff/sophy_core.toml`, passes the kit's DRC an
 
 Adding the extracted core moved the response at fast_hot from 83 to 98 ns, because each load node (outa and outb) carries about 33 fF of wiring and junction capacitance. The power-down current fell from 204 nA to 18.2 nA at fast_hot with the changes described under Design notes.
 
-The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.46 mV), because the width is proportional to absolute temperature and 16/12 is narrower than the ratio of 398 K to 233 K. The stretch row for an offset sigma of 1.5 mV is met (1.01 mV). The behavioural model's agreement is not measured yet. Each unmet figure and each part that is not built yet is listed in `signoff/pending`.
+The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.46 mV) and at fast_hot (16.52 mV), because the width follows absolute temperature and its ratio between the two corners (about 1.44) is larger than 16/12. Three changes of the load that were tried are recorded in `doc/failures.rst`. The stretch row for an offset sigma of 1.5 mV is met (1.01 mV). The behavioural model's agreement is not measured yet. Each unmet figure and each part that is not built yet is listed in `signoff/pending`.
 
 Every block testbench was also run once, outside CI, at the five crossings of the specification's ranges that the three corners leave out (for example fast and hot at 1.08 V, or slow and cold with the fast passives). All 25 runs pass, and the table is in `doc/crossings.rst`.
 

@@ -2,12 +2,12 @@
 
 PYTHON ?= python3
 CONFIGS := signoff/sophy.toml signoff/sophy_core.toml
-BENCHES := trip response power enable powerup ripple taprange stress function
+BENCHES := trip response power enable powerup ripple taprange stress function model
 JOBS ?= 8
 
-.PHONY: all deps tables tables-commit layout rules picture crossings sim check test signoff clean
+.PHONY: all deps tables tables-commit layout rules picture crossings model sim check test signoff clean
 
-all: tables layout
+all: tables layout model
 
 # rebuild the sizing tables from ngspice sweeps
 tables:
@@ -31,12 +31,19 @@ rules: layout
 picture: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/sophy_comparator.gds -rd png=doc/sophy_comparator_layout.png
 
+# compile the behavioural comparator
+model: build/model/sophy_comparator.osdi
+
+build/model/sophy_comparator.osdi: model/sophy_comparator.va
+	mkdir -p build/model
+	openvaf model/sophy_comparator.va -o $@
+
 # block benches at the crossed corners, outside CI
 crossings:
 	$(PYTHON) -m sizing.crossings --out doc/crossings.rst
 
 # whole monitor at the typical corner
-sim: layout
+sim: layout model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/sophy.toml $$bench --corner typical --samples 0 || exit 1; \
 	done
@@ -47,13 +54,13 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-check: deps tables layout rules test signoff
+check: deps tables layout model rules test signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,376 @@
+"""Model bench"""
+
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+from measure import MeasureError
+from model import bench
+from model.bench import BenchError
+
+VDD = 1.2
+RATE = 100.0  # 0.1 mV/us at the tap, as on the trip bench
+CASES = ROOT / "tests" / "cases"
+
+
+def ramp_points(points, dt=50e-9):
+    time, level = [], []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        steps = max(1, int(round((t1 - t0) / dt)))
+        for k in range(steps):
+            time.append(t0 + (t1 - t0) * k / steps)
+            level.append(v0 + (v1 - v0) * k / steps)
+    time.append(points[-1][0])
+    level.append(points[-1][1])
+    return time, level
+
+
+def ideal_flag(time, level, falling, rising, delay=100e-9):
+    """Flag of an ideal comparator with hysteresis and a fixed delay, released at the start."""
+    state, decisions = True, []
+    for moment, value in zip(time, level):
+        if state and value < falling:
+            state = False
+            decisions.append(moment)
+        elif not state and value > rising:
+            state = True
+            decisions.append(moment)
+    flag = []
+    for moment in time:
+        passed = sum(1 for decision in decisions if decision + delay <= moment)
+        flag.append(VDD if passed % 2 == 0 else 0.0)
+    return flag
+
+
+# 0.6116 V down to 0.5768 V and back up to 0.6239 V, 0.1 mV/us near both trips
+TAP_RAMP = [(0, 0.6116), (348e-6, 0.5768), (358e-6, 0.5850), (738e-6, 0.6239)]
+
+
+def tap_wave(falling, rising, delay=100e-9):
+    time, tap = ramp_points(TAP_RAMP)
+    return time, tap, ideal_flag(time, tap, falling, rising, delay)
+
+
+# trips 1 us before the edges
+
+def test_trips_known_answer():
+    time, tap, flag = tap_wave(0.590, 0.606)
+    fall, rise = bench.trips(time, tap, flag, VDD)
+    # 0.9 us of ramp between the reading and the decision
+    assert fall == pytest.approx(0.590 + 0.9e-6 * RATE, abs=5e-6)
+    assert rise == pytest.approx(0.606 - 0.9e-6 * RATE, abs=5e-6)
+
+
+def test_trips_follow_the_delay():
+    time, tap, flag = tap_wave(0.590, 0.606, delay=600e-9)
+    fall, rise = bench.trips(time, tap, flag, VDD)
+    assert fall == pytest.approx(0.590 + 0.4e-6 * RATE, abs=5e-6)
+    assert rise == pytest.approx(0.606 - 0.4e-6 * RATE, abs=5e-6)
+
+
+def test_trips_of_a_comparator_without_width():
+    time, tap, flag = tap_wave(0.600, 0.600)
+    fall, rise = bench.trips(time, tap, flag, VDD)
+    assert 1e3 * (rise - fall) == pytest.approx(-0.18, abs=0.01)
+
+
+def test_trips_take_the_outer_edges_of_a_chattering_flag():
+    time, tap, flag = tap_wave(0.590, 0.606)
+    fall_edge = bench.crossings(time, flag, VDD / 2, "fall")[0]
+    rise_edge = bench.crossings(time, flag, VDD / 2, "rise")[0]
+    # early releases 20 us after the first fall and 20 us before the last rise
+    for start in (fall_edge + 20e-6, rise_edge - 21e-6):
+        flag = [VDD if start <= moment < start + 1e-6 else level for moment, level in zip(time, flag)]
+    assert bench.edge_count(time, flag, VDD) == 6
+    fall, rise = bench.trips(time, tap, flag, VDD)
+    assert fall == pytest.approx(0.590 + 0.9e-6 * RATE, abs=5e-6)
+    assert rise == pytest.approx(0.606 - 0.9e-6 * RATE, abs=5e-6)
+
+
+def test_trips_need_a_released_start():
+    time, tap, flag = tap_wave(0.590, 0.606)
+    flag[0] = 0.0
+    with pytest.raises(MeasureError, match="asserted at the start"):
+        bench.trips(time, tap, flag, VDD)
+
+
+def test_trips_need_a_fall():
+    time, tap, _ = tap_wave(0.590, 0.606)
+    with pytest.raises(MeasureError, match="never fell"):
+        bench.trips(time, tap, [VDD] * len(time), VDD)
+
+
+def test_trips_need_a_rise_after_the_fall():
+    time, tap, flag = tap_wave(0.590, 0.640)
+    with pytest.raises(MeasureError, match="never rose"):
+        bench.trips(time, tap, flag, VDD)
+
+
+def test_comparator_trips_are_taken_against_inn():
+    time, tap, flag = tap_wave(0.590, 0.606)
+    wave = {"time": time, "tap": tap, "inn": [0.6] * len(time), "bor_n": flag}
+    fall, rise = bench.comparator_trips(wave, VDD)
+    assert 1e3 * fall == pytest.approx(-10.0 + 0.09, abs=0.005)
+    assert 1e3 * rise == pytest.approx(6.0 - 0.09, abs=0.005)
+
+
+# delay
+
+def step_wave(delay):
+    time = [k * 1e-9 for k in range(3001)]
+    drive, flag = [], []
+    for moment in time:
+        if moment < 1e-6:
+            drive.append(0.602)
+        elif moment < 1.01e-6:
+            drive.append(0.602 - 0.022 * (moment - 1e-6) / 10e-9)
+        else:
+            drive.append(0.580)
+        flag.append(VDD if moment < 1.005e-6 + delay else 0.0)
+    return {"time": time, "drive": drive, "bor_n": flag}
+
+
+def test_step_delay_known_answers():
+    assert bench.step_delay(step_wave(90e-9), VDD) == pytest.approx(90e-9, abs=2e-9)
+    assert bench.step_delay(step_wave(45e-9), VDD) == pytest.approx(45e-9, abs=2e-9)
+
+
+def test_step_delay_needs_a_released_flag():
+    wave = step_wave(90e-9)
+    wave["bor_n"] = [0.0] * len(wave["time"])
+    with pytest.raises(MeasureError, match="not released"):
+        bench.step_delay(wave, VDD)
+
+
+def test_step_source_levels():
+    text = bench.step_source(-7e-3, 7e-3)
+    levels = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert levels[0] == pytest.approx(0.617)
+    assert levels[2] == pytest.approx(0.595)
+    assert levels[-1] == pytest.approx(0.573)
+
+
+def test_step_source_starts_above_both_trips():
+    # a reversed width (rise below fall) must still start above the falling trip
+    text = bench.step_source(0.5e-3, 0.3e-3)
+    start = float(text.split("pwl(")[1].split()[1])
+    assert start == pytest.approx(0.6105)
+
+
+# fit and agreement
+
+CARD = {"vfall": -7.0e-3, "vrise": 7.0e-3, "delay": 90e-9}
+
+
+def test_refit_moves_each_figure_by_its_error():
+    transistors = {"vfall": -7.0e-3, "vrise": 7.0e-3, "delay": 90e-9}
+    model = {"vfall": -6.9e-3, "vrise": 6.95e-3, "delay": 86e-9}
+    fitted = bench.refit(CARD, transistors, model)
+    assert fitted["vfall"] == pytest.approx(-7.1e-3)
+    assert fitted["vrise"] == pytest.approx(7.05e-3)
+    assert fitted["delay"] == pytest.approx(94e-9)
+
+
+def test_refit_in_the_other_direction():
+    transistors = {"vfall": -7.0e-3, "vrise": 7.0e-3, "delay": 90e-9}
+    model = {"vfall": -7.1e-3, "vrise": 7.05e-3, "delay": 94e-9}
+    fitted = bench.refit(CARD, transistors, model)
+    assert fitted["vfall"] == pytest.approx(-6.9e-3)
+    assert fitted["vrise"] == pytest.approx(6.95e-3)
+    assert fitted["delay"] == pytest.approx(86e-9)
+
+
+def test_refit_keeps_the_delay_positive():
+    transistors = {"vfall": 0.0, "vrise": 0.0, "delay": 5e-9}
+    model = {"vfall": 0.0, "vrise": 0.0, "delay": 200e-9}
+    assert bench.refit(CARD, transistors, model)["delay"] == pytest.approx(bench.SHORTEST_DELAY_S)
+
+
+def test_refit_needs_every_figure():
+    with pytest.raises(KeyError):
+        bench.refit(CARD, {"vfall": 0.0, "vrise": 0.0}, CARD)
+
+
+def test_agreement_in_both_orders():
+    lower = bench.agreement((0.5931, 0.6070), (0.5927, 0.6071))
+    higher = bench.agreement((0.5927, 0.6070), (0.5931, 0.6071))
+    assert lower["trip_error_mv"] == pytest.approx(0.4)
+    assert higher["trip_error_mv"] == pytest.approx(0.4)
+    assert lower["width_mv"] == pytest.approx(14.4)
+    assert higher["width_mv"] == pytest.approx(14.0)
+
+
+def test_agreement_keeps_a_reversed_width():
+    figures = bench.agreement((0.6001, 0.5999), (0.6001, 0.5999))
+    assert figures["width_mv"] == pytest.approx(-0.2)
+    assert figures["trip_error_mv"] == pytest.approx(0.0)
+
+
+def test_card_text():
+    lines = bench.card_text(CARD, "typical").splitlines()
+    assert lines[0].startswith("* Generated by model/bench.py")
+    words = lines[1].split()
+    assert words[:3] == [".model", "sophy_cmp", "sophy_comparator_va"]
+    values = dict(word.split("=") for word in words[3:])
+    assert float(values["vfall"]) == pytest.approx(-7e-3)
+    assert float(values["vrise"]) == pytest.approx(7e-3)
+    assert float(values["delay"]) == pytest.approx(90e-9)
+
+
+# decks
+
+def test_top_cell_without_includes():
+    text = bench.subcircuit(bench.TOP_CELL, "sophy")
+    assert text.lower().startswith(".subckt sophy ")
+    assert text.lower().rstrip().split("\n")[-1].startswith(".ends")
+    assert ".include" not in text.lower()
+    assert "sophy_comparator" in text
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt other a b\nR1 a b 1k\n.ends\n")
+    with pytest.raises(BenchError, match="no subcircuit"):
+        bench.subcircuit(path, "sophy")
+    path.write_text(".subckt sophy a b\nR1 a b 1k\n")
+    with pytest.raises(BenchError, match="no .ends"):
+        bench.subcircuit(path, "sophy")
+
+
+def test_trip_stimulus_of_the_trip_bench():
+    source, transient = bench.trip_stimulus(bench.TRIP_DECK.read_text())
+    assert source.lower().startswith("vvddio vddio_src 0 pwl(")
+    assert transient.lower().startswith("tran ")
+
+
+def test_trip_stimulus_needs_both_lines():
+    with pytest.raises(BenchError):
+        bench.trip_stimulus("title\nVvdd vdd 0 1.2\ntran 1n 1u\n")
+    with pytest.raises(BenchError):
+        bench.trip_stimulus("title\nVvddio vddio_src 0 pwl(0 3 1u 2)\n")
+
+
+def test_monitor_decks_leave_out_the_schematic_core():
+    text = bench.TRIP_DECK.read_text()
+    transistors = bench.monitor_deck("title", ["header.spice"], ".subckt sophy\n.ends", text)
+    model = bench.model_probe(bench.monitor_deck("title", ["header.spice"], bench.MODEL_TOP, text))
+    for deck in (transistors, model):
+        assert "sophy.spice" not in deck
+        assert str(bench.HARNESS) in deck
+    assert "v(xh.xdut.xmodel.tap)" in model
+    assert "v(xh.xdut.tap)" not in model
+
+
+def test_monitor_deck_needs_both_includes():
+    text = bench.TRIP_DECK.read_text().replace(".include harness.sp", "")
+    with pytest.raises(BenchError, match="harness"):
+        bench.monitor_deck("title", [], bench.MODEL_TOP, text)
+
+
+def test_model_probe_needs_the_tap_probe():
+    with pytest.raises(BenchError, match="tap"):
+        bench.model_probe("title\nsave v(bor_n)\n")
+
+
+# runs
+
+def test_environment_needs_signoff(monkeypatch):
+    for name in ("DIR", "HEADER", "NETLIST", "CORNER", "VDD", "TEMP", "PROCESS", "VDDIO"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", "1")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bench.environment()["vdd"] == pytest.approx(1.2)
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    with pytest.raises(BenchError, match="not a number"):
+        bench.environment()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(BenchError, match="SIGNOFF_NETLIST"):
+        bench.environment()
+
+
+def test_main_fails_outside_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_simulate_reads_the_wave(tmp_path):
+    wave = bench.simulate(tmp_path / "run", (CASES / "model_divider.sp").read_text(), "wave.txt", ["mid"])
+    assert wave["mid"][-1] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_simulate_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(BenchError, match="ngspice failed"):
+        bench.simulate(tmp_path / "run", (CASES / "model_broken.sp").read_text(), "wave.txt", ["mid"])
+
+
+def test_simulate_fails_without_its_wave(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        bench.simulate(tmp_path / "run", (CASES / "model_divider.sp").read_text(), "other.txt", ["mid"])
+
+
+# the compiled model
+
+def model_deck(osdi, vfall, vrise, delay, drive, transient="tran 10n 320u 0 20n"):
+    return f"""model check
+.model sophy_cmp sophy_comparator_va vfall={vfall} vrise={vrise} delay={delay}
+Vdrive inp 0 {drive}
+Vinn inn 0 0
+Ven en 0 1.2
+Vvdd vdd 0 1.2
+Ncmp inp inn en bor_n vdd 0 sophy_cmp
+Cload bor_n 0 2p
+.control
+pre_osdi {osdi}
+set wr_vecnames
+set wr_singlescale
+{transient}
+let drive = v(inp)
+let bor_n = v(bor_n)
+wrdata wave.txt drive bor_n
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not installed, so the model can't be checked")
+    path = tmp_path_factory.mktemp("model") / "sophy_comparator.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "sophy_comparator.va"), "-o", str(path)], check=True, capture_output=True)
+    return path
+
+
+MODEL_RAMP = "pwl(0 0.02 10u 0.02 150u -0.02 160u -0.02 300u 0.02 320u 0.02)"
+
+
+@pytest.mark.parametrize("vfall, vrise", [(-7e-3, 7e-3), (-2e-3, 10e-3)])
+def test_model_trips(tmp_path, osdi, vfall, vrise):
+    deck = model_deck(osdi, vfall, vrise, 90e-9, MODEL_RAMP)
+    wave = bench.simulate(tmp_path / "run", deck, "wave.txt", ["drive", "bor_n"])
+    fall, rise = bench.trips(wave["time"], wave["drive"], wave["bor_n"], VDD)
+    # 0.286 mV/us of ramp over the 1 us before each edge, less the model's lag of about 0.13 us
+    assert fall == pytest.approx(vfall + 0.25e-3, abs=0.02e-3)
+    assert rise == pytest.approx(vrise - 0.25e-3, abs=0.02e-3)
+
+
+def test_model_accepts_zero_width(tmp_path, osdi):
+    deck = model_deck(osdi, 1e-3, 1e-3, 90e-9, MODEL_RAMP)
+    wave = bench.simulate(tmp_path / "run", deck, "wave.txt", ["drive", "bor_n"])
+    assert bench.edge_count(wave["time"], wave["bor_n"], VDD) == 2
+    fall, rise = bench.trips(wave["time"], wave["drive"], wave["bor_n"], VDD)
+    assert fall == pytest.approx(1e-3 + 0.25e-3, abs=0.02e-3)
+    assert rise == pytest.approx(1e-3 - 0.25e-3, abs=0.02e-3)
+
+
+@pytest.mark.parametrize("delay", [90e-9, 45e-9])
+def test_model_delay(tmp_path, osdi, delay):
+    # released at 17 mV, settled 2 mV above the falling trip, then 20 mV past it
+    step = "pwl(0 0.017 10u 0.017 20u -0.005 30u -0.005 30.01u -0.027 31u -0.027)"
+    deck = model_deck(osdi, -7e-3, 7e-3, delay, step, "tran 1n 31u 0 2n")
+    wave = bench.simulate(tmp_path / "run", deck, "wave.txt", ["drive", "bor_n"])
+    # the input crosses the trip 0.9 ns into the 10 ns edge, whose middle is timed
+    assert bench.step_delay(wave, VDD) == pytest.approx(delay - 4.1e-9, abs=2e-9)

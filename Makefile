@@ -4,8 +4,9 @@ PYTHON ?= python3
 CONFIGS := signoff/sophy.toml signoff/sophy_core.toml
 BENCHES := trip response power enable powerup ripple taprange stress function model
 JOBS ?= 8
+SIGNOFF_VALUES ?= build/signoff/sophy/spec/values.csv
 
-.PHONY: all deps tables tables-commit layout rules picture crossings model sim check test signoff clean
+.PHONY: all deps tables tables-commit layout rules picture crossings curves model sim check test signoff clean
 
 all: tables layout model
 
@@ -41,6 +42,10 @@ build/model/sophy_comparator.osdi: model/sophy_comparator.va
 # block benches at the crossed corners, outside CI
 crossings:
 	$(PYTHON) -m sizing.crossings --out doc/crossings.rst
+
+# datasheet sweeps and curves, after a whole signoff run
+curves: layout model
+	$(PYTHON) doc/curves.py --values $(SIGNOFF_VALUES)
 
 # whole monitor at the typical corner
 sim: layout model

@@ -72,9 +72,10 @@ CI run listed in the README.
      - signoff takes a very small error in mV for a unit slip, and a signed
        error fails by its sign.
      - Risks the model_agreement row
-     - The model bench must print the magnitude and list ``trip_error_mv`` in
+     - The model bench prints the magnitude and lists ``trip_error_mv`` in
        ``as_printed``.
-     - Not built yet: the model bench stands in ``signoff/pending``
+     - ``model_agreement`` row, 0.0075 mV at typical in
+       ``signoff sim signoff/sophy.toml model``; ``test_agreement_in_both_orders``
    * - R8
      - The divider's unit sigma is 0.34 % with the width term, the clamp
        leakage raises the trip, and a 30-sample deviation reads up to 1.26
@@ -123,9 +124,11 @@ CI run listed in the README.
        the transistors' kickback, which the model lacks.
      - Risks model_agreement
      - Trips come from a slow ramp read 1 us before each edge, the delay from
-       the response step, and agreement is judged on the static falling trip,
-       with the delay error printed apart.
-     - Not built yet: the model bench stands in ``signoff/pending``
+       a step 20 mV past the falling trip, and agreement is judged on the
+       static falling trip of the whole-monitor ramp, with the delay error
+       printed apart.
+     - ``model`` bench and ``model_agreement`` row at every corner;
+       ``delay_error_ns`` is printed and not judged
    * - R12
      - With the cross-coupled pair equal to the diode pair the model is
        refitted to about 0 mV width and still agrees within 1 mV, so the
@@ -133,9 +136,11 @@ CI run listed in the README.
      - Blocks a required fault
      - A row of the project's own holds model.width_mv to 8 to 20 mV, and a
        second fault entry with the same patch must fail it. The model accepts
-       a width of zero.
-     - Not built yet: the model width row and its fault stand in
-       ``signoff/pending``
+       a width of zero, and the characterisation takes the outermost flag
+       edges, so a core without hysteresis gives a width near zero instead of
+       stopping the bench.
+     - ``model_width`` row and the ``cross_equal_model_width`` fault (about
+       -0.19 mV with the patch applied); ``test_model_accepts_zero_width``
    * - R13
      - A 12 um wide Metal2 line 0.30 um from its neighbour over a 15 um run
        passes a 0.24 um check but breaks the kit's 0.6 um rule.

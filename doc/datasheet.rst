@@ -1,0 +1,529 @@
+SOPHY brown-out monitor
+=======================
+
+SOPHY watches the 3.3 V I/O rail (VDDIO) of a chip on IHP SG13G2 and pulls
+its active-low flag ``bor_n`` low when the rail falls below 2.90 V. A string
+of matched rppd units divides VDDIO by 9/44, and a comparator compares the tap
+with the 0.6 V reference that you supply. The comparator's hysteresis comes
+from a cross-coupled PMOS load with a beta ratio of 7/5, so the falling trip
+holds within 2 % (2.842 to 2.958 V) over process, supply, temperature and
+mismatch without trim. While ``en`` is low the divider is open, the bias is
+clamped and the flag is asserted.
+
+Block diagram
+-------------
+
+::
+
+              +----------------+  top_off   +-------------------------------+
+    en ------>| level shifter  |----------->| divider: hv switch, 35 Ru,    |
+    vddio --->| (sg13_hv)      |            | tap, 9 Ru, hv clamp, MIM comp.|
+              +----------------+            +---------------+---------------+
+                    ^ en, enb                               | tap
+              +-----+----------+   nbias    +---------------v---------------+
+    ibias --->| bias, enable   |----------->| comparator: NMOS pair, diode  |<--- vref
+    en ------>| (sg13_lv)      |            | loads, cross-coupled loads    |
+              +-----+----------+            +---------------+---------------+
+                    | en, enb                               | outa, outb
+                    |                       +---------------v---------------+
+                    +---------------------->| output: mirrors, push-pull    |---> bor_n
+                                            | cmp node, NAND with en, INV   |     (2 pF)
+                                            +-------------------------------+
+
+Only sg13_hv devices touch a node derived from VDDIO above 1.32 V. The tap is
+the one such node that reaches an sg13_lv gate, and it stays below 9/44 of
+3.6 V (0.736 V).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - ``vddio``
+     - supply, monitored
+     - 0 to 3.6 V
+     - I/O rail under watch. It feeds the divider (2 uA at 3.3 V) and the level shifter.
+   * - ``vdd``
+     - supply
+     - 1.08 to 1.32 V
+     - Core supply of the bias, comparator and output stage.
+   * - ``vss``
+     - ground
+     -
+     - Ground and substrate.
+   * - ``vref``
+     - input
+     - 0.6 V
+     - Reference for the comparator. It draws no DC current.
+   * - ``ibias``
+     - input
+     - 1 uA
+     - Bias current, sunk by the IP from a PMOS mirror in your chip.
+   * - ``en``
+     - input
+     - vdd domain
+     - Active-high enable.
+   * - ``bor_n``
+     - output
+     - vdd domain
+     - Active-low brown-out flag, rated for 2 pF.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Core supply ``vdd``
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Monitored rail ``vddio``
+     - 0 V
+     - 3.3 V
+     - 3.6 V
+   * - Reference ``vref``
+     -
+     - 0.6 V
+     -
+   * - Bias current into ``ibias``
+     -
+     - 1 uA
+     -
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Load on ``bor_n``
+     -
+     - 2 pF
+     -
+
+The trip figures leave out the error of your reference. Each millivolt of
+error on ``vref`` moves both VDDIO trips by 44/9 mV (4.9 mV). Every figure
+below was measured with ``vref`` fed through 10 kOhm, ``en`` driven through
+1 kOhm with 5 ns edges, and ``ibias`` taken from a PMOS mirror of 4/4 um
+sg13_lv devices on ``vdd``.
+
+The corners of the characterisation are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - ``vdd``
+     - Temperature
+     - Resistors, capacitors
+     - VDDIO level
+   * - typical
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+     - 3.3 V
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+     - 3.6 V
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 125 C
+     - bcs
+     - 3.6 V
+
+Electrical characteristics
+--------------------------
+
+The figures come from the CI run of 2026-12-25 (``signoff run
+signoff/sophy.toml``). In that run the comparator core is simulated from its
+extracted layout, with its devices and wiring capacitance, and the divider,
+level shifter, bias and output stage are simulated as schematics with
+estimated wire loads. Note that signoff's own table labels these rows
+"schematic", because four of the five blocks are. Minimum and maximum are
+taken over the three corners, and for the trip over the mean ± 3 sigma of 30
+mismatch samples at each corner. Typical is the typical corner, which for the
+trip is the mean of its 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 17 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Specification
+     - Source and run
+   * - Falling VDDIO trip, mean ± 3 sigma of 30 samples
+     - 2.874 V (fast_hot)
+     - 2.899 V
+     - 2.925 V (slow_cold)
+     - 2.842 to 2.958 V
+     - extracted core, CI 2026-12-25
+   * - Sigma of the falling trip over mismatch, at VDDIO
+     - 6.30 mV (slow_cold)
+     - 6.35 mV
+     - 6.36 mV (fast_hot)
+     -
+     - extracted core, CI 2026-12-25
+   * - Hysteresis width at the comparator input
+     - 11.46 mV (slow_cold)
+     - 14.29 mV
+     - 16.52 mV (fast_hot)
+     - 8 to 20 mV (stretch 12 to 16 mV, missed at slow_cold)
+     - extracted core, CI 2026-12-25
+   * - Hysteresis at VDDIO (width times 44/9)
+     - 56.0 mV
+     - 69.9 mV
+     - 80.8 mV
+     -
+     - from the row above
+   * - Mismatch sigma of the hysteresis midpoint, 30 samples
+     -
+     - 1.01 mV
+     -
+     - 2.0 mV or less (stretch 1.5 mV, met)
+     - extracted core, CI 2026-12-25
+   * - Response into 2 pF, VDDIO step to 98 mV below the falling trip (20 mV at the comparator input)
+     - 81.2 ns (slow_cold)
+     - 92.2 ns
+     - 97.8 ns (fast_hot)
+     - 300 ns or less
+     - extracted core, CI 2026-12-25
+   * - Total power at VDDIO 3.3 V and ``vdd`` 1.2 V, divider and bias current included
+     -
+     - 10.5 uW
+     -
+     - 20 uW or less
+     - extracted core, CI 2026-12-25
+   * - Power-down current from VDDIO, ``vdd`` and ``ibias`` at 125 C
+     -
+     -
+     - 18.2 nA (fast_hot)
+     -
+     - extracted core, CI 2026-12-25
+   * - ``bor_n`` correct after ``en`` rises, VDDIO healthy
+     - 75.0 ns (fast_hot)
+     - 91.4 ns
+     - 96.7 ns (slow_cold)
+     - 2 us or less
+     - extracted core, CI 2026-12-25
+   * - ``bor_n`` after ``en`` rises with VDDIO at 2.7 V
+     - 0.03 uV
+     - 0.09 uV
+     - 2.4 uV (fast_hot)
+     - 0.1 V or less
+     - extracted core, CI 2026-12-25
+   * - ``bor_n`` while ``en`` is low
+     - 0.36 uV
+     - 0.36 uV
+     - 2.4 uV (fast_hot)
+     - 0.1 V or less
+     - extracted core, CI 2026-12-25
+   * - ``bor_n`` before its release on a VDDIO ramp from 0 to 3.6 V in 5 us and in 200 us
+     - 0.001 uV
+     - 0.02 uV
+     - 2.0 uV (fast_hot)
+     - 0.1 V or less
+     - extracted core, CI 2026-12-25
+   * - ``bor_n`` edges on a down-up ramp with 20 mV peak-to-peak ripple at 50 kHz and 1 MHz
+     - 2
+     - 2
+     - 2
+     - 2
+     - extracted core, CI 2026-12-25
+   * - Time ``bor_n`` is wrong while the tap sweeps 0 to 0.75 V and back
+     - 0 us
+     - 0 us
+     - 0 us
+     - 0 us
+     - extracted core, CI 2026-12-25
+   * - Highest voltage across any sg13_lv gate or junction, settled states including power-down
+     - 1.32 V
+     - 1.32 V
+     - 1.32 V
+     - 1.32 V or less
+     - extracted core, CI 2026-12-25
+   * - Wrong flag states over the mission profile (power-up, dip to 2.7 V, enable cycle, power-down)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core, CI 2026-12-25
+   * - Comparator core area, bounding box
+     -
+     - 1217 um2
+     -
+     -
+     - drawn layout, CI 2026-12-25
+
+The mismatch sigma of the midpoint is taken at the tap, where 1.01 mV is
+4.9 mV at VDDIO, so most of the 6.35 mV trip sigma comes from the comparator.
+The stretch width of 12 to 16 mV is missed at slow_cold (11.46 mV). The
+width grows with temperature and with supply, and its spread over the corners
+(16.52/11.46 = 1.44) is wider than the ratio of that window (16/12). The
+binding window of 8 to 20 mV is met with at least 3.4 mV to spare.
+
+At the typical corner the divider draws 2.04 uA from VDDIO and the core
+2.14 uA from ``vdd``, besides the 1 uA bias input. At fast_hot, where VDDIO is
+3.6 V and ``vdd`` 1.32 V, the same testbench prints 13.3 uW, which is not
+judged.
+
+The comparator core was also checked on its own in the CI run of 2026-12-25
+of ``signoff/sophy_core.toml``, from its extracted layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Limit
+   * - Hysteresis width of the core alone, loaded by the output stage
+     - 11.46 to 16.52 mV over the corners
+     - 8 to 20 mV
+   * - Tail mirror Vds at a 0.59 V common mode, slow_cold
+     - 0.267 V
+     - 0.15 V or more
+   * - Tail current change for a 100 mV rise of the common mode, slow_cold
+     - 4.6 %
+     - 10 % or less
+   * - Difference of the extracted wiring capacitance of ``outa`` and ``outb``
+     - 0.23 %
+     - 2 % or less
+   * - Kit DRC
+     - no violation (density and antenna rules not run)
+     -
+   * - LVS
+     - 43 devices and 8 ports match
+     -
+
+Area
+----
+
+The drawn comparator core measures 46.92 x 25.94 um (1217 um2) over its
+bounding box, substrate-tie ring included. It contains the PMOS loads in one
+NWell with its well-tie ring, the common-centroid input pair, the tail mirror
+with its power-down switch, and dummies at every row end. The divider, level
+shifter, bias and output stage are not drawn yet, so the area of the whole IP
+is not known.
+
+.. figure:: sophy_comparator_layout.png
+   :alt: Layout of the comparator core
+
+   Drawn comparator core, from ``make picture``.
+
+Power-down
+----------
+
+When you pull ``en`` low, the level shifter lifts ``top_off`` to VDDIO, which
+opens the divider's hv PMOS switch, and an hv NMOS clamps the tap to ground.
+The bias gates are clamped, the series switch opens ``ibias`` so that your
+mirror saturates instead of passing 1 uA, and an hv switch under the tail
+mirror opens the comparator. ``bor_n`` is asserted through the NAND with
+``en``.
+
+The power-down current, summed over VDDIO, ``vdd`` and ``ibias``, is 18.2 nA
+at 125 C (fast_hot: ff, ``vdd`` 1.32 V, VDDIO 3.6 V) in the CI run of
+2026-12-25, from the extracted core with the other blocks as schematics. The
+same testbench prints 0.27 nA at the typical corner. It was not run at
+slow_cold.
+
+Timing
+------
+
+Enable, with VDDIO above the rising trip and with VDDIO at 2.7 V::
+
+                 en rises                              en falls
+                    v                                     v
+    en       _______/-------------------------------------\__________
+    bor_n    ______________________/----------------------\__________
+                    |<--- t_en --->|
+    bor_n    ______________________________________________________
+    (2.7 V)
+
+``t_en`` is measured from ``en`` at ``vdd``/2 to the last rising edge of
+``bor_n``, and is 75 to 97 ns over the corners against the 2 us
+specification. With VDDIO at 2.7 V the flag stays asserted. When ``en``
+falls, ``bor_n`` is pulled low through the NAND and the output inverter. That
+delay is not characterised.
+
+Brown-out, with ``vdd`` present and ``en`` high::
+
+    VDDIO  ------------\                                /-----------------
+    V_R    .............\............................../.................. rising trip
+    V_F    ..............\............................/................... falling trip
+                          \__________________________/
+    bor_n  --------------------\                              /-----------
+                                \____________________________/
+                         |<--->|                       |<--->|
+                          t_resp                        t_rel
+
+``V_F`` is the falling trip (2.874 to 2.925 V over the corners and
+mismatch). ``V_R`` lies above it by the hysteresis at VDDIO (56 to 81 mV).
+``t_resp`` is the response row, 81 to 98 ns for a step to 98 mV below
+``V_F``. The response to a smaller or slower excursion, and the release
+delay ``t_rel`` after VDDIO passes ``V_R``, are not characterised here. On a
+rising VDDIO ramp from 0 V the flag stays asserted, without a glitch, until
+``V_R``. A ramp through both trips that carries 20 mV
+peak-to-peak ripple at 50 kHz or 1 MHz gives one edge at each trip.
+
+Curves
+------
+
+.. figure:: trip_corners.png
+   :alt: Falling trip at each corner with its 3 sigma band
+
+   Falling VDDIO trip at each corner, mean and 3 sigma band of 30 mismatch
+   samples, against the 2.842 and 2.958 V limits. CI run of 2026-12-25,
+   extracted core with the other blocks as schematics.
+
+The two hysteresis curves and the response waveform come from ``make
+curves``, run on 2026-12-25, which calls ``signoff sim signoff/sophy.toml
+trip --corner typical --samples 0`` once with ``--at
+temp=-40,0,27,85,125`` and once with ``--at vdd=1.08,1.14,1.2,1.26,1.32``,
+and the response testbench once at the typical corner. ``--at`` replaces only
+the named setting and keeps the rest of the typical corner. Every point
+therefore uses the tt models for the lv and hv devices and the diodes, the
+typical rppd, MIM and HBT corners, and devices without mismatch. The temperature sweep holds
+``vdd`` at 1.2 V, and the supply sweep holds 27 C. ``vref`` is 0.6 V and the
+bias mirror runs from ``vdd``. VDDIO follows the trip testbench's own ramp
+(3.10 to 2.75 to 3.10 V, at 0.5 mV/us through both trips), so the corner's
+VDDIO level of 3.3 V is not used. The comparator core is its extracted
+layout and the other blocks are schematics. ``make curves`` writes the points
+to ``doc/curves.csv`` and redraws the pictures. It reads the trip bands from
+``build/signoff/sophy/spec/values.csv``, which the last whole ``signoff run``
+left, and fails when that file is missing. Set ``SIGNOFF_VALUES`` to draw them
+from another run.
+
+.. figure:: hysteresis_temperature.png
+   :alt: Hysteresis width against temperature
+
+   Hysteresis width at the comparator input against temperature, tt,
+   ``vdd`` 1.2 V. ``make curves`` of 2026-12-25, extracted core with the other
+   blocks as schematics.
+
+From -40 to 125 C the width at tt rises from 12.3 to 16.3 mV and the falling
+trip falls from 2.903 to 2.894 V. Note that the 125 C point lies above the
+16 mV stretch limit, although it is inside the 8 to 20 mV specification.
+
+.. figure:: hysteresis_supply.png
+   :alt: Hysteresis width against supply
+
+   Hysteresis width at the comparator input against ``vdd``, tt, 27 C.
+   ``make curves`` of 2026-12-25, extracted core with the other blocks as
+   schematics.
+
+From 1.08 to 1.32 V the width rises from 13.2 to 15.2 mV and the falling trip
+falls from 2.901 to 2.896 V.
+
+.. figure:: response.png
+   :alt: VDDIO step and bor_n
+
+   VDDIO step and ``bor_n`` at the typical corner. ``make curves`` of
+   2026-12-25, response testbench, extracted core with the other blocks as
+   schematics.
+
+The response testbench first finds the falling trip on a slow ramp, then
+starts again released, settles 10 mV above the trip and steps to 98 mV below
+it in 10 ns. It leaves the waveform of the timed step in its run folder as
+``response.txt`` (time, VDDIO and ``bor_n``), here
+``build/curves/response/spec/response/typical/response.txt``. The delay is
+timed from the middle of the step to ``bor_n`` at ``vdd``/2, and reads 92 ns,
+the same as in the CI run.
+
+Behavioural model
+-----------------
+
+For system simulations you can replace the comparator and output stage with
+a Verilog-A model, ``model/sophy_comparator.va`` (module
+``sophy_comparator_va``). Its hysteresis comes from a smooth internal state
+with positive feedback, so it has no discontinuous event. Compile it with
+OpenVAF and load it in ngspice before the circuit is read, together with the
+kit's own compiled models (``psp103``, ``psp103_nqs``, ``r3_cmc`` and
+``mosvar``), which the kit's ``.spiceinit`` loads with ``osdi`` lines::
+
+    openvaf model/sophy_comparator.va -o build/model/sophy_comparator.osdi
+
+    .control
+    pre_osdi build/model/sophy_comparator.osdi
+    .endc
+
+``model/sophy_model.spice`` defines ``sophy_model``, which has the pins of the
+top cell ``sophy`` and stands in for it. The divider, level shifter and bias
+stay transistors, so your deck must include the kit's models and
+``cells/sophy_divider.spice``, ``cells/sophy_level_shifter.spice`` and
+``cells/sophy_bias.spice``. The comparator and output stage are one
+instance of the model card ``sophy_cmp``, which your deck defines::
+
+    .model sophy_cmp sophy_comparator_va vfall=-7.16m vrise=7.13m delay=92n
+    xmon vddio vdd vss vref ibias en bor_n sophy_model
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - typical
+     - slow_cold
+     - fast_hot
+   * - ``vfall``
+     - tap minus ``vref`` at the falling trip
+     - -7.16 mV
+     - -5.74 mV
+     - -8.28 mV
+   * - ``vrise``
+     - tap minus ``vref`` at the rising trip
+     - 7.13 mV
+     - 5.72 mV
+     - 8.24 mV
+   * - ``delay``
+     - from a step 20 mV past the falling trip to ``bor_n`` at ``vdd``/2
+     - 92 ns
+     - 81 ns
+     - 98 ns
+
+These values are the transistor figures of the CI run of 2026-12-25 (the trip
+testbench's width and midpoint, and the response row, without mismatch). The
+model draws no supply current and drives ``bor_n`` through 10 Ohm, so take
+power and edge shapes from the transistor figures. Its agreement with the
+transistors is not measured yet (see below).
+
+Model agreement
+---------------
+
+Not yet measured. The specification requires the model's falling trip to
+agree with the transistors within 1 mV at the comparator input, at every
+corner. The testbench that fits the model and compares it is not built yet,
+and the row stands in ``signoff/pending``. No figure is given here until it
+has run.
+
+Records
+-------
+
+Not yet measured. The sweeps that are too long for CI will run on the model
+as make targets: the falling-ramp rate, the ripple frequency, the shortest dip
+that asserts the flag against its depth, and long brown-out sequences. Their
+results, with the runs that made them, will be listed here.
+
+Logic
+-----
+
+SOPHY contains no clocked or synthesised logic. The enable gating is a NAND
+and an inverter in the output stage and an inverter in the bias block, all
+drawn as transistors and covered by the analog testbenches. There is
+therefore no logic testbench, reset test or synthesis and layout flow. SOPHY
+has no feedback amplifier, and its bias comes from your ``ibias``, so no
+stability or start-up figures apply.

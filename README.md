@@ -89,6 +89,7 @@ Other targets are used while designing:
 | `make rules` | measures LU.b and the wide-metal spacing on the core with `layout/rules.py` and fails on a broken rule |
 | `make picture` | redraws `doc/sophy_comparator_layout.png` from the GDS with KLayout |
 | `make crossings` | runs every block testbench at the five corner crossings, outside CI, and rewrites `doc/crossings.rst` |
+| `make curves` | runs the trip testbench over temperature and supply and the response testbench at the typical corner, writes `doc/curves.csv` and redraws the datasheet's pictures, with the trip bands of the last whole `signoff run` |
 
 `.ci/run` also installs the system packages it uses and passes with an empty `HOME`. The whole CI run, `bash .ci/run` on a clean clone with an empty `HOME`, took 4 min 19 s of wall time on 8 cores on 2026-12-25. The longest single bench run is the stress bench, at about 100 s of CPU time at each corner, measured with `/usr/bin/time` on its ngspice deck.
 
@@ -131,4 +132,4 @@ Device sizes come from the gm/ID and delay tables in `sizing/tables`, which `siz
 | `layout/` | the core layout script, its picture script, the wiring and rule measurements |
 | `signoff/` | configurations of the monitor and the core, the locked limits copies and the pending list |
 | `tests/` | pytest for the table and measurement code, test cases, and the planted faults |
-| `doc/` | design review table, failure notes, the crossing table and the core layout picture |
+| `doc/` | the datasheet with its pictures and `curves.py` that draws them, design review table, failure notes, the crossing table and the core layout picture |

@@ -5,8 +5,10 @@ CONFIGS := signoff/sophy.toml signoff/sophy_core.toml
 BENCHES := trip response power enable powerup ripple taprange stress function model
 JOBS ?= 8
 SIGNOFF_VALUES ?= build/signoff/sophy/spec/values.csv
+CHARACTERISED_CARD := build/records/characterise/spec/model/typical/sophy_comparator.model
+RECORDS_CARD ?= $(CHARACTERISED_CARD)
 
-.PHONY: all deps tables tables-commit layout rules picture crossings curves model sim check test signoff clean
+.PHONY: all deps tables tables-commit layout rules picture crossings curves records model sim check test signoff clean
 
 all: tables layout model
 
@@ -42,6 +44,14 @@ build/model/sophy_comparator.osdi: model/sophy_comparator.va
 # block benches at the crossed corners, outside CI
 crossings:
 	$(PYTHON) -m sizing.crossings --out doc/crossings.rst
+
+# characterise the comparator at typical, always afresh
+$(CHARACTERISED_CARD): layout model
+	signoff sim signoff/sophy.toml model --corner typical --samples 0 -j 2 --out build/records/characterise
+
+# records too long for CI, on the model at typical
+records: model $(RECORDS_CARD)
+	$(PYTHON) -m model.records --card $(RECORDS_CARD) --osdi build/model/sophy_comparator.osdi --jobs 2
 
 # datasheet sweeps and curves, after a whole signoff run
 curves: layout model

@@ -183,7 +183,7 @@ trip is the mean of its 30 samples.
      - 11.46 mV (slow_cold)
      - 14.29 mV
      - 16.52 mV (fast_hot)
-     - 8 to 20 mV (stretch 12 to 16 mV, missed at slow_cold)
+     - 8 to 20 mV (stretch 12 to 16 mV, missed at slow_cold and fast_hot)
      - extracted core, CI 2026-12-25
    * - Hysteresis at VDDIO (width times 44/9)
      - 56.0 mV
@@ -272,7 +272,7 @@ trip is the mean of its 30 samples.
 
 The mismatch sigma of the midpoint is taken at the tap, where 1.01 mV is
 4.9 mV at VDDIO, so most of the 6.35 mV trip sigma comes from the comparator.
-The stretch width of 12 to 16 mV is missed at slow_cold (11.46 mV). The
+The stretch width of 12 to 16 mV is missed at slow_cold (11.46 mV) and at fast_hot (16.52 mV). The
 width grows with temperature and with supply, and its spread over the corners
 (16.52/11.46 = 1.44) is wider than the ratio of that window (16/12). The
 binding window of 8 to 20 mV is met with at least 3.4 mV to spare.
@@ -468,8 +468,12 @@ stay transistors, so your deck must include the kit's models and
 ``cells/sophy_bias.spice``. The comparator and output stage are one
 instance of the model card ``sophy_cmp``, which your deck defines::
 
-    .model sophy_cmp sophy_comparator_va vfall=-7.16m vrise=7.13m delay=92n
+    .model sophy_cmp sophy_comparator_va vfall=-7.26m vrise=7.23m delay=97.6n
     xmon vddio vdd vss vref ibias en bor_n sophy_model
+
+The model bench (``signoff sim signoff/sophy.toml model``) fits a card at
+each corner and leaves it in its run folder as ``sophy_comparator.model``.
+The fitted cards of its runs of 2026-12-25 on the extracted core are these:
 
 .. list-table::
    :header-rows: 1
@@ -481,42 +485,97 @@ instance of the model card ``sophy_cmp``, which your deck defines::
      - fast_hot
    * - ``vfall``
      - tap minus ``vref`` at the falling trip
-     - -7.16 mV
-     - -5.74 mV
-     - -8.28 mV
+     - -7.26 mV
+     - -5.84 mV
+     - -8.38 mV
    * - ``vrise``
      - tap minus ``vref`` at the rising trip
-     - 7.13 mV
-     - 5.72 mV
-     - 8.24 mV
+     - 7.23 mV
+     - 5.81 mV
+     - 8.32 mV
    * - ``delay``
      - from a step 20 mV past the falling trip to ``bor_n`` at ``vdd``/2
-     - 92 ns
-     - 81 ns
-     - 98 ns
+     - 97.6 ns
+     - 85.1 ns
+     - 103.1 ns
 
-These values are the transistor figures of the CI run of 2026-12-25 (the trip
-testbench's width and midpoint, and the response row, without mismatch). The
-model draws no supply current and drives ``bor_n`` through 10 Ohm, so take
-power and edge shapes from the transistor figures. Its agreement with the
-transistors is not measured yet (see below).
+The model draws no supply current and drives ``bor_n`` through 10 Ohm, so
+take power and edge shapes from the transistor figures. Its delay does not
+depend on the overdrive, so it is right for a step 20 mV past the trip and
+short for a smaller one. The delay in the card is that of the comparator and
+output stage fed through the divider's source impedance, which is a few
+nanoseconds longer than the response row of the whole monitor.
 
 Model agreement
 ---------------
 
-Not yet measured. The specification requires the model's falling trip to
-agree with the transistors within 1 mV at the comparator input, at every
-corner. The testbench that fits the model and compares it is not built yet,
-and the row stands in ``signoff/pending``. No figure is given here until it
-has run.
+The model bench first characterises the extracted comparator core with its
+output stage at the corner. It reads both trips on a slow ramp 1 us before
+each flag edge and the delay on a step 20 mV past the falling trip, runs the
+model on the same ramp and step, and moves the card by the model's own error
+once. Then it runs the trip testbench's whole-monitor ramp twice, once on
+transistors and once with the model in place of the comparator and output
+stage, and compares the falling trips at the tap, read 1 us before the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Falling trip, model against transistors
+     - 0.0075 mV
+     - 0.0024 mV
+     - 0.0062 mV
+     - 1.0 mV or less
+   * - Width of the model on the whole-monitor ramp
+     - 14.31 mV
+     - 11.45 mV
+     - 16.50 mV
+     - 8 to 20 mV (own row)
+   * - Delay, model against transistors, on the step
+     - 0.062 ns
+     - 0.026 ns
+     - 0.058 ns
+     - not judged
+
+These figures come from ``signoff sim signoff/sophy.toml model --samples 0``
+at each corner on 2026-12-25, with the extracted core. Mismatch is not
+simulated in the model bench.
 
 Records
 -------
 
-Not yet measured. The sweeps that are too long for CI will run on the model
-as make targets: the falling-ramp rate, the ripple frequency, the shortest dip
-that asserts the flag against its depth, and long brown-out sequences. Their
-results, with the runs that made them, will be listed here.
+The records below are too long for CI and run on the behavioural model at
+the typical corner, with the card that the model bench fitted to the extracted
+core (vfall -7.26 mV, vrise 7.23 mV, delay 97.6 ns). The divider, level
+shifter and bias stay transistors. ``make records`` ran them on 2026-12-25, in
+128 runs with no failure, and each page in ``doc/records`` gives its
+testbench, the card and every point. They are model figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Result
+   * - Falling trip against the VDDIO ramp rate, 1 V/s to 10 V/us
+     - The trip stays within 0.2 mV of the static 2.898 V up to 1 V/ms and
+       moves 1.0 mV lower at 10 V/ms and 9.4 mV at 100 V/ms. From there on the
+       flag lags by about 95 ns, so the trip falls by the rate times that delay.
+       The delay is not resolved below 10 V/s, where it stands for a few
+       microvolts.
+   * - Flag edges against the ripple frequency, 10 kHz to 10 MHz at 20 mV
+       peak-to-peak
+     - No flag edge at any frequency, 20 mV above the rising trip, midway
+       between the trips in either state, and 20 mV below the falling trip.
+   * - Shortest VDDIO dip that asserts the flag, against its depth
+     - 96 ns at 10 mV below the falling trip, 93 ns at 100 mV and 87 ns at
+       500 mV. The model's delay barely depends on the overdrive, so a real
+       comparator can need a longer dip when the dip is shallow.
+   * - Brown-out sequence of 4 ms (dips, sags, recoveries and an enable cycle)
+     - 7540 checks of the flag state, none wrong.
 
 Logic
 -----

@@ -156,4 +156,7 @@ CI run listed in the README.
      - Risks the datasheet
      - Curves come from a recorded sweep that holds the other conditions
        fixed, and waveforms from the run folder of a named run.
-     - Not built yet: the datasheet stands in ``signoff/pending``
+     - ``make curves`` sweeps temperature at tt and 1.2 V and supply at 27 C
+       with ``signoff sim --at``, writes ``doc/curves.csv`` and draws the
+       curves of the datasheet; the response waveform is read from the run
+       folder of its named run; ``tests/test_curves.py``

@@ -1,6 +1,6 @@
 # SOPHY brown-out monitor
 
-SOPHY watches the 3.3 V I/O rail (VDDIO) of a power-management chip on IHP SG13G2 and asserts the active-low flag BOR_N when the rail falls below 2.90 V. The trip is held within 2% over process, supply, temperature and mismatch without trim, because it is set by a ratio of matched rppd units (9/44) and by a comparator whose hysteresis comes from the beta ratio of a cross-coupled PMOS load. The flag is also asserted while the monitor is disabled.
+SOPHY watches the 3.3 V I/O rail (VDDIO) of a power-management chip on IHP SG13G2 and asserts the active-low flag BOR_N when the rail falls below 2.90 V. The trip is held within 2% over process, supply, temperature and mismatch without trim, because it is set by a ratio of matched rppd units (9/44) and by a comparator whose hysteresis comes from the beta ratio of a cross-coupled PMOS load. The flag is also asserted while the monitor is disabled. The datasheet, `doc/datasheet.rst`, tells you how to use the IP and its behavioural model.
 
 ```
             +----------------+  top_off   +-------------------------------+
@@ -39,6 +39,8 @@ The figures below come from `signoff run signoff/sophy.toml` and `signoff run si
 | Highest voltage across sg13_lv devices, settled states | 1.32 V or less | 1.32 V | 1.32 V | extracted core |
 | Wrong flag states over the mission profile | 0 | 0 | 0 | extracted core |
 | Power-down current at 125 C (datasheet figure) | none | | 18.2 nA (fast_hot) | extracted core |
+| Behavioural model's falling trip against the transistors | 1.0 mV or less | 0.0075 mV | 0.0024 mV (slow_cold), 0.0062 mV (fast_hot) | model against extracted core |
+| Behavioural model's width on the whole-monitor ramp | 8 to 20 mV (own row) | 14.31 mV | 11.45 mV (slow_cold), 16.50 mV (fast_hot) | model fitted to extracted core |
 | Comparator core area (datasheet figure) | none | 1217 um² (46.92 x 25.94 um) | | layout |
 
 The comparator core alone, in `signoff/sophy_core.toml`, passes the kit's DRC and LVS and meets its rows on the extracted netlist:
@@ -54,7 +56,7 @@ The comparator core alone, in `signoff/sophy_core.toml`, passes the kit's DRC an
 
 Adding the extracted core moved the response at fast_hot from 83 to 98 ns, because each load node (outa and outb) carries about 33 fF of wiring and junction capacitance. The power-down current fell from 204 nA to 18.2 nA at fast_hot with the changes described under Design notes.
 
-The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.46 mV) and at fast_hot (16.52 mV), because the width follows absolute temperature and its ratio between the two corners (about 1.44) is larger than 16/12. Three changes of the load that were tried are recorded in `doc/failures.rst`. The stretch row for an offset sigma of 1.5 mV is met (1.01 mV). The behavioural model's agreement is not measured yet. Each unmet figure and each part that is not built yet is listed in `signoff/pending`.
+The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.46 mV) and at fast_hot (16.52 mV), because the width follows absolute temperature and its ratio between the two corners (about 1.44) is larger than 16/12. Three changes of the load that were tried are recorded in `doc/failures.rst`. The stretch row for an offset sigma of 1.5 mV is met (1.01 mV). Each unmet figure and each part that is not built yet is listed in `signoff/pending`.
 
 Every block testbench was also run once, outside CI, at the five crossings of the specification's ranges that the three corners leave out (for example fast and hot at 1.08 V, or slow and cold with the fast passives). All 25 runs pass, and the table is in `doc/crossings.rst`.
 
@@ -74,7 +76,7 @@ The lv_stress figure bounds every sg13_lv gate and junction from above: it is th
 
 ## Getting started
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the `signoff` command, which is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need ngspice 45, OpenVAF, KLayout (for `make picture`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 and the `signoff` command, which is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -89,6 +91,8 @@ Other targets are used while designing:
 | `make rules` | measures LU.b and the wide-metal spacing on the core with `layout/rules.py` and fails on a broken rule |
 | `make picture` | redraws `doc/sophy_comparator_layout.png` from the GDS with KLayout |
 | `make crossings` | runs every block testbench at the five corner crossings, outside CI, and rewrites `doc/crossings.rst` |
+| `make model` | compiles `model/sophy_comparator.va` with OpenVAF into `build/model/` |
+| `make records` | fits the model at typical with the model bench and runs the records too long for CI on it (falling-ramp rate, ripple frequency, shortest dip against depth, long brown-out sequence), one page each in `doc/records/`; about 3 min on 2 cores |
 | `make curves` | runs the trip testbench over temperature and supply and the response testbench at the typical corner, writes `doc/curves.csv` and redraws the datasheet's pictures, with the trip bands of the last whole `signoff run` |
 
 `.ci/run` also installs the system packages it uses and passes with an empty `HOME`. The whole CI run, `bash .ci/run` on a clean clone with an empty `HOME`, took 4 min 19 s of wall time on 8 cores on 2026-12-25. The longest single bench run is the stress bench, at about 100 s of CPU time at each corner, measured with `/usr/bin/time` on its ngspice deck.
@@ -98,7 +102,7 @@ Three planted faults in `tests/faults/` are applied by signoff's fault check to 
 | Fault | Caught by |
 |---|---|
 | The divider's tap clamp driven from en instead of enb | function_typical row |
-| The cross-coupled loads equal to the diode loads, in the schematic and in the layout script | hysteresis row |
+| The cross-coupled loads equal to the diode loads, in the schematic and in the layout script | hysteresis row, and model_width row in a second entry |
 | The core's substrate-tie ring drawn without its p+ implant | the kit's DRC in `signoff/sophy_core.toml`, and LU.b in `make rules` |
 
 signoff takes a command bench's figures only when the command simulates the cell through the netlist that signoff hands it, so the rule script's figures can't be signoff rows. `make rules` holds them in `make check` instead, and `signoff/pending` keeps this as an open tool item.
@@ -130,6 +134,7 @@ Device sizes come from the gm/ID and delay tables in `sizing/tables`, which `siz
 | `benches/` | the signoff testbenches, their shared harness, the measurement step `measure.py`, and block testbenches in `blocks/` |
 | `sizing/` | table builders, look-up, block runner, and the generated tables |
 | `layout/` | the core layout script, its picture script, the wiring and rule measurements |
+| `model/` | the Verilog-A comparator model, the top cell that uses it, the model bench and the records script |
 | `signoff/` | configurations of the monitor and the core, the locked limits copies and the pending list |
 | `tests/` | pytest for the table and measurement code, test cases, and the planted faults |
-| `doc/` | the datasheet with its pictures and `curves.py` that draws them, design review table, failure notes, the crossing table and the core layout picture |
+| `doc/` | the datasheet with its pictures and `curves.py` that draws them, the model records, design review table, failure notes, the crossing table and the core layout picture |

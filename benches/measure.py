@@ -26,8 +26,12 @@ class MeasureError(Exception):
 
 # waveform files
 
-def read_wave(path, names):
-    """Read a wrdata file written with wr_vecnames and wr_singlescale; check its columns."""
+def read_wave(path, names, scale="time"):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale; check its columns.
+
+    A transient's scale is time and must increase. With scale None the first column
+    may have any name, as a DC sweep's does, and is returned as "scale".
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path.name} is missing")
@@ -35,23 +39,23 @@ def read_wave(path, names):
     if len(lines) < 3:
         raise MeasureError(f"{path.name} holds fewer than two points")
     header = lines[0]
-    expected = ["time", *names]
-    if header != expected:
-        raise MeasureError(f"{path.name} has columns {header}, expected {expected}")
-    columns = {name: [] for name in expected}
+    if header[1:] != list(names) or (scale is not None and header[0] != scale):
+        raise MeasureError(f"{path.name} has columns {header}, expected {[scale or 'a scale', *names]}")
+    keys = [scale or "scale", *names]
+    columns = {name: [] for name in keys}
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(expected):
+        if len(fields) != len(keys):
             raise MeasureError(f"{path.name} line {number} has {len(fields)} fields")
         try:
             values = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path.name} line {number} is not numeric") from None
-        if any(math.isnan(value) for value in values):
-            raise MeasureError(f"{path.name} line {number} holds NaN")
-        for name, value in zip(expected, values):
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path.name} line {number} holds NaN or an infinity")
+        for name, value in zip(keys, values):
             columns[name].append(value)
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+    time = columns[keys[0]]
+    if scale == "time" and any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path.name} time does not increase")
     return columns
 

@@ -245,27 +245,7 @@ class Runner:
 
 def read_sweep(path, names):
     """Read a wrdata file of a DC sweep: its scale column and the named columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path.name} holds fewer than two points")
-    if lines[0][1:] != list(names):
-        raise MeasureError(f"{path.name} has columns {lines[0][1:]}, expected {list(names)}")
-    columns = {name: [] for name in ("scale", *names)}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names) + 1:
-            raise MeasureError(f"{path.name} line {number} has {len(fields)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} is not numeric") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path.name} line {number} is not finite")
-        for name, value in zip(("scale", *names), values):
-            columns[name].append(value)
-    return columns
+    return read_wave(path, names, scale=None)
 
 
 def reaches(wave, stop):

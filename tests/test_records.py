@@ -131,7 +131,8 @@ def test_read_sweep_round_trip(tmp_path):
         (" v-sweep tap vddio\n 2.8 0.57 2.79\n 2.9 0.59 2.89\n", "columns"),
         (" v-sweep vddio tap\n 2.8 2.79 0.57\n 2.9 2.89\n", "fields"),
         (" v-sweep vddio tap\n 2.8 2.79 0.57\n 2.9 2.89 zz\n", "not numeric"),
-        (" v-sweep vddio tap\n 2.8 2.79 0.57\n 2.9 2.89 nan\n", "not finite"),
+        (" v-sweep vddio tap\n 2.8 2.79 0.57\n 2.9 2.89 nan\n", "NaN"),
+        (" v-sweep vddio tap\n 2.8 2.79 0.57\n 2.9 2.89 inf\n", "infinity"),
         (" v-sweep vddio tap\n 2.8 2.79 0.57\n", "fewer"),
     ],
 )

@@ -95,7 +95,7 @@ Other targets are used while designing:
 | `make records` | fits the model at typical with the model bench and runs the records too long for CI on it (falling-ramp rate, ripple frequency, shortest dip against depth, long brown-out sequence), one page each in `doc/records/`; about 3 min on 2 cores |
 | `make curves` | runs the trip testbench over temperature and supply and the response testbench at the typical corner, writes `doc/curves.csv` and redraws the datasheet's pictures, with the trip bands of the last whole `signoff run` |
 
-`.ci/run` also installs the system packages it uses and passes with an empty `HOME`. The whole CI run, `bash .ci/run` on a clean clone with an empty `HOME`, took 4 min 19 s of wall time on 8 cores on 2026-12-25. The longest single bench run is the stress bench, at about 100 s of CPU time at each corner, measured with `/usr/bin/time` on its ngspice deck.
+`.ci/run` also installs the system packages it uses and passes with an empty `HOME`. The whole CI run, `bash .ci/run` on a clean clone with an empty `HOME`, took 3 min 54 s of wall time on 8 cores on 2026-12-25, and both `signoff run signoff/sophy.toml` and `signoff run signoff/sophy_core.toml` ended SIGNOFF PASS. `signoff/pending` then held only the missed stretch row and the open tool item of the rule script. The longest single bench run is the stress bench, at about 100 s of CPU time at each corner, measured with `/usr/bin/time` on its ngspice deck.
 
 Three planted faults in `tests/faults/` are applied by signoff's fault check to a copy of the project and must each fail a check that passes without them:
 

@@ -180,3 +180,12 @@ Bench faults met on the way
   exactly one edge, even when it is zero or negative.
 * In the divider testbench a measure at ``0.5*vdd`` failed because a deck
   parameter is not visible in ``.control``; v(vdd) is read instead.
+* The first model card took the transistors' trips as they were read, 1 us
+  before each flag edge. The model lags its input as well, so its own edges
+  came later and its trips read about 0.1 mV off in the model bench at
+  typical. The bench now runs the model once on the same ramp and step and
+  moves the card by the model's own error, which left 0.0075 mV.
+* With ngspice's default tolerances and trapezoidal integration, the model
+  tripped about 15 uV early at the tap on the slowest ramps of the ramp-rate
+  record. That record and its DC sweep now use gear integration with
+  ``reltol=1e-6`` and ``vntol=1n``.

@@ -577,6 +577,11 @@ testbench, the card and every point. They are model figures.
    * - Brown-out sequence of 4 ms (dips, sags, recoveries and an enable cycle)
      - 7540 checks of the flag state, none wrong.
 
+When ``en`` rises while VDDIO lies between the trips, the model releases the
+flag, because the tap overshoots at enable by a few millivolts and passes the
+rising trip. Either state is correct between the trips, so the sequence does
+not count these checks. That case was not run on the transistors.
+
 Logic
 -----
 

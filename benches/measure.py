@@ -24,6 +24,31 @@ class MeasureError(Exception):
     pass
 
 
+# figures for signoff
+
+def print_figures(figures):
+    """One "name = number" line a figure, as signoff reads them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# SPICE numbers
+
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (m is milli, meg is mega)."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise MeasureError(f"{text!r} is not a finite number")
+    return value
+
+
 # waveform files
 
 def read_wave(path, names, scale="time"):
@@ -449,8 +474,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -1,28 +1,18 @@
 #!/usr/bin/env python3
 """Wiring capacitance of outa and outb"""
 
-import re
 import sys
 from pathlib import Path
 
-NETS = ("outa", "outb")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6, "k": 1e3, "g": 1e9, "t": 1e12}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fapnumkgt])?[a-z]*$", re.IGNORECASE)
+from measure import MeasureError, print_figures, spice_number  # noqa: E402
+
+NETS = ("outa", "outb")
 
 
 class WiringError(Exception):
     pass
-
-
-def value(text):
-    """A SPICE number with its scale suffix, in farads."""
-    match = NUMBER.match(text)
-    if not match:
-        raise WiringError(f"{text!r} is not a SPICE number")
-    number = float(match.group(1))
-    suffix = (match.group(2) or "").lower()
-    return number * SCALE.get(suffix, 1.0)
 
 
 def statements(text):
@@ -52,7 +42,7 @@ def capacitance(text, nets=NETS):
         if len(fields) < 4:
             raise WiringError(f"capacitor line {line!r} has no value")
         first, second = fields[1].lower(), fields[2].lower()
-        farads = value(fields[3])
+        farads = spice_number(fields[3])
         found += 1
         for net in nets:
             if net in (first, second) and first != second:
@@ -87,11 +77,10 @@ def main(argv=None):
         if not path.is_file():
             raise WiringError(f"{path} is missing")
         result = figures(path.read_text())
-    except (WiringError, UnicodeDecodeError) as error:
+    except (WiringError, MeasureError, UnicodeDecodeError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
-    for name, number in result.items():
-        print(f"{name} = {number:.6g}")
+    print_figures(result)
     return 0
 
 

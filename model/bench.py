@@ -3,14 +3,15 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-from measure import READ_BEFORE_S, MeasureError, at, crossings, read_wave, response  # noqa: E402
+from measure import READ_BEFORE_S, MeasureError, at, crossings, print_figures, read_wave, response  # noqa: E402
+from sizing import kit  # noqa: E402
 
 CARD = "sophy_comparator.model"
 TOP_CELL = ROOT / "cells" / "sophy.spice"
@@ -28,13 +29,6 @@ STEP_PAST_FALL_V = 20e-3
 
 # The model's delay must stay positive, so a refit never takes it below this.
 SHORTEST_DELAY_S = 1e-9
-
-ERROR_LINE = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open|"
-    r"undefined parameter|too (few|many) parameters for subcircuit|is not a valid .* line",
-    re.IGNORECASE | re.MULTILINE,
-)
-
 
 class BenchError(Exception):
     pass
@@ -195,35 +189,32 @@ Cwire_outb outb 0 3f"""
 MODEL_CORE = """* behavioural comparator and output stage
 Ncmp tap vref en bor_n vdd 0 sophy_cmp"""
 
-MODEL_TOP = """* the model in place of the top cell
-.subckt sophy vddio vdd vss vref ibias en bor_n
-xmodel vddio vdd vss vref ibias en bor_n sophy_model
-.ends sophy"""
+MONITOR = re.compile(r"^(xdut(?:\s+\S+){7}\s+)sophy\s*$", re.IGNORECASE | re.MULTILINE)
 
 
-def monitor_deck(title, files, dut, text):
-    """The trip bench with its includes replaced by the given files and top cell."""
+def model_harness():
+    """The harness with the model top cell in place of the transistor one."""
+    text, count = MONITOR.subn(r"\1sophy_model", HARNESS.read_text())
+    if count != 1:
+        raise BenchError(f"benches/harness.sp holds {count} monitor instances to swap, expected one")
+    return text
+
+
+def monitor_deck(title, files, top, harness, text):
+    """The trip bench with its top cell and harness includes replaced by the given text."""
     body, replaced = [], set()
     for line in text.splitlines()[1:]:
         if re.match(r"(?i)\.include\s+\S*sophy\.spice", line):
-            body.append(dut)
+            body.append(top)
             replaced.add("top cell")
         elif re.match(r"(?i)\.include\s+harness\.sp", line):
-            body.append(f'.include "{HARNESS}"')
+            body.append(harness)
             replaced.add("harness")
         else:
             body.append(line)
     if replaced != {"top cell", "harness"}:
         raise BenchError("the trip bench does not include both the top cell and the harness")
     return preamble(title, files) + "\n" + "\n".join(body) + "\n"
-
-
-def model_probe(deck):
-    """Move the trip bench's tap probe into the model's wrapper."""
-    moved, count = re.subn(r"xh\.xdut\.tap\b", "xh.xdut.xmodel.tap", deck)
-    if count < 2:
-        raise BenchError("the trip bench does not save and write v(xh.xdut.tap)")
-    return moved
 
 
 # runs
@@ -246,16 +237,11 @@ def environment():
 
 def simulate(folder, deck, output, columns):
     """Run one deck with ngspice in a folder of its own and read the wave that it writes."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    problem = ERROR_LINE.search(text)
-    if done.returncode != 0 or problem:
-        reason = problem.group(0).strip() if problem else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {folder.name} ({reason}); see {folder / 'run.log'}")
-    return read_wave(folder / output, columns)
+    try:
+        kit.run_checked(folder, deck, [])
+    except (kit.KitError, OSError) as error:
+        raise BenchError(str(error)) from None
+    return read_wave(Path(folder) / output, columns)
 
 
 class Bench:
@@ -301,11 +287,9 @@ class Bench:
             figures["vfall"], figures["vrise"] = comparator_trips(self.comparator(f"{name}_ramp", files, MODEL_CORE, step=False), self.vdd)
         return figures
 
-    def monitor(self, name, files, dut, probe=None):
+    def monitor(self, name, files, top, harness):
         """Falling and rising trips at the tap on the trip bench's ramp."""
-        deck = monitor_deck(f"SOPHY model bench: {name}", files, dut, self.trip_text)
-        if probe:
-            deck = probe(deck)
+        deck = monitor_deck(f"SOPHY model bench: {name}", files, top, harness, self.trip_text)
         wave = simulate(self.here / name, deck, "trip.txt", ["tap", "vddio", "bor_n"])
         return trips(wave["time"], wave["tap"], wave["bor_n"], self.vdd)
 
@@ -322,9 +306,10 @@ class Bench:
 
         # compare the whole monitor on transistors and on the model
         say("whole monitor on transistors")
-        transistor_tap = self.monitor("monitor_transistors", self.base, self.top)
+        transistor_tap = self.monitor("monitor_transistors", self.base, self.top, f'.include "{HARNESS}"')
         say("whole monitor on the model")
-        model_tap = self.monitor("monitor_model", [*self.base, MODEL_CELL, self.here / CARD], MODEL_TOP, model_probe)
+        files = [*self.base, MODEL_CELL, self.here / CARD]
+        model_tap = self.monitor("monitor_model", files, "* sophy_model stands in for the top cell", model_harness())
         return agreement(transistor_tap, model_tap) | {
             "delay_error_ns": 1e9 * abs(delay - transistors["delay"]),
             "fall_mv": 1e3 * card["vfall"],
@@ -341,8 +326,7 @@ def main():
     except (BenchError, MeasureError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

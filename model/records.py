@@ -17,7 +17,8 @@ for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
-from measure import MeasureError, at, crossings, read_wave  # noqa: E402
+from measure import MeasureError, at, crossings, read_wave, spice_number  # noqa: E402
+from model.bench import BenchError, model_harness  # noqa: E402
 from sizing import kit  # noqa: E402
 
 CORNER = "typical"
@@ -48,21 +49,6 @@ class RunError(RuntimeError):
 PARAMETERS = ("vfall", "vrise", "delay", "vsmooth", "rout")
 REQUIRED = ("vfall", "vrise", "delay")
 CARD_LINE = re.compile(r"^\.model\s+sophy_cmp\s+sophy_comparator_va(?:\s+(.*))?$", re.IGNORECASE)
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    """A SPICE number with an optional scale suffix (m is milli, meg is mega)."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise CardError(f"{text!r} is not a number")
-    value = float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
-    if not math.isfinite(value):
-        raise CardError(f"{text!r} is not a finite number")
-    return value
-
-
 @dataclass(frozen=True)
 class Card:
     path: str
@@ -108,7 +94,10 @@ def read_card(path):
             raise CardError(f"unknown parameter {name!r} in {path.name}")
         if name in values:
             raise CardError(f"{name} is given twice in {path.name}")
-        values[name] = spice_number(value)
+        try:
+            values[name] = spice_number(value)
+        except MeasureError as error:
+            raise CardError(f"{name} in {path.name}: {error}") from None
     missing = [name for name in REQUIRED if name not in values]
     if missing:
         raise CardError(f"{path.name} lacks {', '.join(missing)}")
@@ -140,19 +129,6 @@ class Statics:
 
 # decks
 
-MONITOR = re.compile(r"^(xdut(?:\s+\S+){7}\s+)sophy\s*$", re.IGNORECASE | re.MULTILINE)
-STOPPED = re.compile(r"timestep too small|simulation\(s\) aborted|simulation interrupted", re.IGNORECASE)
-
-
-def harness():
-    """The signoff harness with the model top cell in place of the transistor one."""
-    text = (ROOT / "benches" / "harness.sp").read_text()
-    text, count = MONITOR.subn(r"\1sophy_model", text)
-    if count != 1:
-        raise RunError(f"benches/harness.sp holds {count} monitor instances to swap, expected one")
-    return text
-
-
 def pwl(points, per_line=4):
     """A PWL source body, a few points a line."""
     pairs = [f"{time:.12g} {value:.12g}" for time, value in points]
@@ -175,7 +151,7 @@ def deck(title, card, osdi, circuit, control, precise=False):
         # Tighten the tolerances where a slow ramp must place the trip to a microvolt.
         *([".option reltol=1e-6 vntol=1e-9"] if precise else []),
         *includes,
-        harness(),
+        model_harness(),
         card.line,
         *circuit,
         ".control",
@@ -190,23 +166,11 @@ def deck(title, card, osdi, circuit, control, precise=False):
 
 
 def simulate(folder, text, outputs):
-    """Run one deck on one thread in its own folder; any stop or missing output fails."""
-    folder = Path(folder)
-    folder.mkdir(parents=True)
+    """Run one deck on one thread in its own folder; any stop, error or missing output fails."""
     try:
-        result = kit.run_in(folder, text, kit.spiceinit(), timeout=None)
+        return kit.run_checked(folder, text, outputs, kit.spiceinit())
     except (kit.KitError, OSError) as error:
-        raise RunError(f"ngspice could not be run ({error})") from None
-    log = result.stdout + "\n" + result.stderr
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited with status {result.returncode}, see {folder}/run.log")
-    stops = [line.strip() for line in log.splitlines() if STOPPED.search(line)]
-    if stops:
-        raise RunError(f"ngspice stopped the run ('{stops[0]}'), see {folder}/run.log")
-    missing = [name for name in outputs if not (folder / name).is_file()]
-    if missing:
-        raise RunError(f"ngspice wrote no {', '.join(missing)}, see {folder}/run.log")
-    return folder
+        raise RunError(str(error)) from None
 
 
 class Runner:
@@ -812,15 +776,6 @@ def time_text(seconds):
     return f"{seconds / 1e-9:.4g} ns"
 
 
-def rst_table(header, rows, indent="   "):
-    lines = [".. list-table::", f"{indent}:header-rows: 1", ""]
-    for row in [header, *rows]:
-        for index, cell in enumerate(row):
-            mark = "* -" if index == 0 else "  -"
-            lines.append(f"{indent}{mark} {cell}".rstrip())
-    return lines
-
-
 def card_name(card):
     path = Path(card.path).resolve()
     try:
@@ -859,7 +814,7 @@ def page_head(title, intro, context):
         ["Static falling trip at VDDIO", f"{statics.fall:.6f} V" if statics else "not found"],
         ["Static rising trip at VDDIO", f"{statics.rise:.6f} V" if statics else "not found"],
     ]
-    lines += rst_table(["Item", "Value"], rows)
+    lines += kit.rst_table(["Item", "Value"], rows)
     lines += [
         "",
         "The static trips are the VDDIO levels at which a DC sweep of the same testbench brings the",
@@ -903,7 +858,7 @@ def ramp_page(rows, context):
             result = "measured" if ramp_resolved(row) else "delay not resolved"
             table.append([rate_text(row["rate"]), f"{row['trip_v']:.6f}", f"{row['below_mv']:.3f}",
                           f"{row['delay_s'] * 1e9:.4g}", f"{row['coarse_delay_s'] * 1e9:.4g}", result])
-    lines += rst_table(["Ramp rate", "Trip at VDDIO (V)", "Below the static trip (mV)", "Delay (ns)",
+    lines += kit.rst_table(["Ramp rate", "Trip at VDDIO (V)", "Below the static trip (mV)", "Delay (ns)",
                         f"Delay in {RAMP_STEPS // 4} steps (ns)", "Result"], table)
     lines.append("")
     lines += failure_lines([f"{rate_text(row['rate'])}: {row['problem']}" for row in rows if row["problem"]])
@@ -944,7 +899,7 @@ def ripple_page(rows, context):
     for level in LEVELS:
         mean = context["statics"].level(level.reference, level.offset) if context["statics"] else None
         header.append(f"{level.text} ({mean:.4f} V)" if mean is not None else level.text)
-    lines += rst_table(header + ["Result"], table)
+    lines += kit.rst_table(header + ["Result"], table)
     lines.append("")
     measured = [row for row in rows if not row["problem"]]
     if measured:
@@ -988,7 +943,7 @@ def dip_page(rows, context):
         cells += [f"{held * 1e9:.4g}" if held is not None else "",
                   f"{asserted * 1e9:.4g}" if asserted is not None else "", f"{row['runs']}", result]
         table.append(cells)
-    lines += rst_table(["Depth below the falling trip (mV)", "Bottom of the dip (V)", "Longest dip that held (ns)",
+    lines += kit.rst_table(["Depth below the falling trip (mV)", "Bottom of the dip (V)", "Longest dip that held (ns)",
                         "Shortest dip that asserted (ns)", "Runs", "Result"], table)
     lines.append("")
     lines += failure_lines([f"{row['depth'] * 1e3:g} mV: {row['problem']}" for row in rows if row["problem"]])
@@ -1027,7 +982,7 @@ def sequence_page(result, context):
         checks = sum(row["checks"] for row in rows)
         wrong = sum(row["wrong"] for row in rows)
         table.append(["total", "", "", "", "", f"{checks}", f"{wrong}", "", "FAIL" if wrong else "pass"])
-    lines += rst_table(["Phase", "From (us)", "To (us)", "Expected", "Seen", "Checks", "Wrong", "Flag at the end",
+    lines += kit.rst_table(["Phase", "From (us)", "To (us)", "Expected", "Seen", "Checks", "Wrong", "Flag at the end",
                         "Result"], table)
     lines.append("")
     problems = [result["problem"]] if result["problem"] else []
@@ -1098,8 +1053,8 @@ def main(argv=None):
         kit.model_dir()
         if shutil.which("ngspice") is None:
             raise kit.KitError("ngspice is not on PATH")
-        harness()
-    except (CardError, ValueError, kit.KitError, RunError, OSError) as error:
+        model_harness()
+    except (CardError, ValueError, kit.KitError, RunError, BenchError, OSError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 2
 

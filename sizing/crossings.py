@@ -319,20 +319,6 @@ def run_all(blocks, corners, kit_name, jobs, timeout, keep):
 
 # page
 
-def rst_table(header, rows, indent="   "):
-    lines = [".. list-table::", f"{indent}:header-rows: 1", ""]
-    for row in [header, *rows]:
-        for index, cell in enumerate(row):
-            mark = "* -" if index == 0 else "  -"
-            cells = cell if isinstance(cell, list) else [cell]
-            if len(cells) == 1:
-                lines.append(f"{indent}{mark} {cells[0]}")
-            else:
-                lines.append(f"{indent}{mark} | {cells[0]}")
-                lines.extend(f"{indent}    | {part}" for part in cells[1:])
-    return lines
-
-
 def page(results, corners, date):
     blocks = list(dict.fromkeys(outcome.block for outcome in results))
     by_pair = {(outcome.block, outcome.corner): outcome for outcome in results}
@@ -360,7 +346,7 @@ def page(results, corners, date):
         setting = kit.corner(name)
         rows.append([f"``{name}``", setting["process"], f"{setting['vdd']:g} V", f"{setting['temp']:g} C",
                      setting["res"], setting["cap"], f"{setting['vddio']:g} V"])
-    lines += rst_table(["Crossing", "Process", "vdd", "Temperature", "Resistors", "Capacitors", "VDDIO"], rows)
+    lines += kit.rst_table(["Crossing", "Process", "vdd", "Temperature", "Resistors", "Capacitors", "VDDIO"], rows)
     lines.append("")
 
     # tabulate the results
@@ -377,7 +363,7 @@ def page(results, corners, date):
             outcome = by_pair[(block, name)]
             row.append(["PASS" if outcome.passed else "FAIL", *key_figures(outcome)])
         rows.append(row)
-    lines += rst_table(["Block", *[f"``{name}``" for name in corners]], rows)
+    lines += kit.rst_table(["Block", *[f"``{name}``" for name in corners]], rows)
     lines.append("")
 
     # give each failure
@@ -401,7 +387,7 @@ def page(results, corners, date):
     for block in blocks:
         for row in BLOCKS[block].rows:
             rows.append([f"``{block}``", ", ".join(f"``{name}``" for name in row.figures), row.text(), row.reason])
-    lines += rst_table(["Block", "Figures", "Limit", "Reason"], rows)
+    lines += kit.rst_table(["Block", "Figures", "Limit", "Reason"], rows)
     return "\n".join(lines) + "\n"
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -24,6 +25,13 @@ CROSSINGS = {
     "slow_hot": {"process": "ss", "vdd": 1.08, "vddio": 3.6, "temp": 125, "res": "typ", "cap": "typ"},
     "fast_cold": {"process": "ff", "vdd": 1.32, "vddio": 3.6, "temp": -40, "res": "typ", "cap": "typ"},
 }
+
+# log lines of a run that ngspice stopped or that lost part of its deck
+FAILED_RUN = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|simulation interrupted|timestep too small|no such vector|"
+    r"unable to open|undefined parameter|too (few|many) parameters for subcircuit|is not a valid .* line",
+    re.IGNORECASE | re.MULTILINE,
+)
 
 DEVICES = {
     "sg13_lv_nmos": {"library": "cornerMOSlv.lib", "polarity": 1},
@@ -90,11 +98,15 @@ def spiceinit(kit=KIT, pdk_root=None):
 
 
 def run_in(folder, deck, spiceinit, timeout=300):
-    """Run one deck on one thread in the given folder, with its log beside it."""
+    """Run one deck on one thread in the given folder, with its log beside it.
+
+    With spiceinit None the folder gets no .spiceinit, so the caller's set-up stands.
+    """
     if shutil.which("ngspice") is None:
         raise KitError("ngspice is not on PATH")
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(spiceinit)
+    if spiceinit is not None:
+        (folder / ".spiceinit").write_text(spiceinit)
     (folder / "run.sp").write_text(deck)
     result = subprocess.run(
         ["ngspice", "-b", "run.sp"],
@@ -105,6 +117,21 @@ def run_in(folder, deck, spiceinit, timeout=300):
     )
     (folder / "run.log").write_text(result.stdout + result.stderr)
     return result
+
+
+def run_checked(folder, deck, outputs, spiceinit=None):
+    """Run one deck in a new folder; a failed exit, a stop or error in the log, or a missing output fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True)
+    result = run_in(folder, deck, spiceinit, timeout=None)
+    problem = FAILED_RUN.search(result.stdout + "\n" + result.stderr)
+    if result.returncode != 0 or problem:
+        reason = problem.group(0).strip() if problem else f"exit status {result.returncode}"
+        raise KitError(f"ngspice failed in {folder.name} ({reason}), see {folder / 'run.log'}")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise KitError(f"ngspice wrote no {', '.join(missing)}, see {folder / 'run.log'}")
+    return folder
 
 
 def run_ngspice(deck, spiceinit, outputs, timeout=300):
@@ -167,3 +194,18 @@ def write_table(path, comments, columns, rows, digits):
     partial = path.with_suffix(".part")
     partial.write_text("\n".join(lines) + "\n")
     partial.replace(path)
+
+
+def rst_table(header, rows, indent="   "):
+    """A reStructuredText list-table; a cell given as a list becomes a line block."""
+    lines = [".. list-table::", f"{indent}:header-rows: 1", ""]
+    for row in [header, *rows]:
+        for index, cell in enumerate(row):
+            mark = "* -" if index == 0 else "  -"
+            cells = cell if isinstance(cell, list) else [cell]
+            if len(cells) == 1:
+                lines.append(f"{indent}{mark} {cells[0]}".rstrip())
+            else:
+                lines.append(f"{indent}{mark} | {cells[0]}")
+                lines.extend(f"{indent}    | {part}" for part in cells[1:])
+    return lines

@@ -386,3 +386,20 @@ def test_command_line_trip(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["width_mv"]) == pytest.approx(14.0, abs=0.3)
     assert not math.isnan(float(printed["fall_v"]))
+
+
+# SPICE numbers
+
+@pytest.mark.parametrize(
+    "text, value",
+    [("7.2m", 7.2e-3), ("-7.1M", -7.1e-3), ("80n", 80e-9), ("1meg", 1e6), ("2.5k", 2.5e3), ("-5e-3", -5e-3),
+     (".5u", 0.5e-6), ("2f", 2e-15), ("450a", 4.5e-16), ("1.2e-15", 1.2e-15), ("0.003p", 3e-15)],
+)
+def test_spice_number_reads_suffixes(text, value):
+    assert measure.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "7.2x", "7.2mV", "nan", "inf", "1e999", "--1"])
+def test_spice_number_refuses_garbled_text(text):
+    with pytest.raises(MeasureError):
+        measure.spice_number(text)

@@ -255,24 +255,33 @@ def test_trip_stimulus_needs_both_lines():
 
 def test_monitor_decks_leave_out_the_schematic_core():
     text = bench.TRIP_DECK.read_text()
-    transistors = bench.monitor_deck("title", ["header.spice"], ".subckt sophy\n.ends", text)
-    model = bench.model_probe(bench.monitor_deck("title", ["header.spice"], bench.MODEL_TOP, text))
+    transistors = bench.monitor_deck("title", ["header.spice"], ".subckt sophy\n.ends", f'.include "{bench.HARNESS}"', text)
+    model = bench.monitor_deck("title", ["header.spice"], "* model", bench.model_harness(), text)
     for deck in (transistors, model):
         assert "sophy.spice" not in deck
-        assert str(bench.HARNESS) in deck
-    assert "v(xh.xdut.xmodel.tap)" in model
-    assert "v(xh.xdut.tap)" not in model
+        assert "v(xh.xdut.tap)" in deck
+    assert str(bench.HARNESS) in transistors
+    assert "sophy_model" in model
 
 
 def test_monitor_deck_needs_both_includes():
     text = bench.TRIP_DECK.read_text().replace(".include harness.sp", "")
     with pytest.raises(BenchError, match="harness"):
-        bench.monitor_deck("title", [], bench.MODEL_TOP, text)
+        bench.monitor_deck("title", [], "* model", bench.model_harness(), text)
 
 
-def test_model_probe_needs_the_tap_probe():
-    with pytest.raises(BenchError, match="tap"):
-        bench.model_probe("title\nsave v(bor_n)\n")
+def test_model_harness_swaps_the_one_monitor():
+    text = bench.model_harness()
+    assert text.count("sophy_model") == 1
+    assert not any(line.split()[-1:] == ["sophy"] for line in text.splitlines() if line.startswith("xdut"))
+
+
+def test_model_harness_needs_one_monitor(tmp_path, monkeypatch):
+    copy = tmp_path / "harness.sp"
+    copy.write_text(bench.HARNESS.read_text().replace("xdut", "xother"))
+    monkeypatch.setattr(bench, "HARNESS", copy)
+    with pytest.raises(BenchError, match="0 monitor"):
+        bench.model_harness()
 
 
 # runs

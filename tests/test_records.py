@@ -29,21 +29,6 @@ def falling_flag(time, edge, width=10e-9):
 
 # card
 
-@pytest.mark.parametrize(
-    "text, value",
-    [("7.2m", 7.2e-3), ("-7.1M", -7.1e-3), ("80n", 80e-9), ("1meg", 1e6), ("2.5k", 2.5e3), ("-5e-3", -5e-3),
-     (".5u", 0.5e-6)],
-)
-def test_spice_number_reads_suffixes(text, value):
-    assert records.spice_number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["", "abc", "7.2x", "7.2mV", "nan", "inf", "1e999", "--1"])
-def test_spice_number_refuses_garbled_text(text):
-    with pytest.raises(CardError):
-        records.spice_number(text)
-
-
 def test_read_card_known_values(tmp_path):
     card = records.read_card(write_card(tmp_path, CARD_TEXT))
     assert card.vfall == pytest.approx(-7.1e-3)
@@ -75,7 +60,7 @@ def test_read_card_missing_file_fails(tmp_path):
         (".model sophy_cmp sophy_comparator_va vfall=-7m vrise=7m delay=80n width=3m\n", "unknown"),
         (".model sophy_cmp sophy_comparator_va vfall=-7m vfall=-6m vrise=7m delay=80n\n", "twice"),
         (".model sophy_cmp sophy_comparator_va vfall=-7m vrise=7m delay\n", "unparsed"),
-        (".model sophy_cmp sophy_comparator_va vfall=-7m vrise=7m delay=fast\n", "not a number"),
+        (".model sophy_cmp sophy_comparator_va vfall=-7m vrise=7m delay=fast\n", "not a SPICE number"),
         (".model sophy_cmp sophy_comparator_va vfall=7m vrise=-7m delay=80n\n", "above vrise"),
         (".model sophy_cmp sophy_comparator_va vfall=-7m vrise=7m delay=0\n", "positive"),
         (".model sophy_cmp sophy_comparator_va vfall=-0.7 vrise=7m delay=80n\n", "tap range"),
@@ -88,12 +73,6 @@ def test_read_card_garbled_fails(tmp_path, text, complaint):
 
 
 # decks
-
-def test_harness_holds_the_model_monitor():
-    text = records.harness()
-    assert text.count("sophy_model") == 1
-    assert not any(line.split()[-1:] == ["sophy"] for line in text.splitlines() if line.startswith("xdut"))
-
 
 def test_deck_loads_the_card_and_model(tmp_path, monkeypatch):
     monkeypatch.setattr(records.kit, "header", lambda *args: ".temp 27")
@@ -493,4 +472,4 @@ def test_main_refuses_bad_input(tmp_path, capsys, changes, complaint):
 def test_main_refuses_a_garbled_card(tmp_path, capsys):
     card = write_card(tmp_path, ".model sophy_cmp sophy_comparator_va vfall=-7m vrise=7m delay=soon\n")
     assert records.main(["--card", str(card), "--out", str(tmp_path / "pages")]) == 2
-    assert "not a number" in capsys.readouterr().err
+    assert "not a SPICE number" in capsys.readouterr().err

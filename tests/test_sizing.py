@@ -148,3 +148,13 @@ def test_lookup_interpolates(tmp_path):
         lookup.at(rows, 1.0, "gm_id", 25)
     with pytest.raises(FileNotFoundError):
         lookup.load("sg13_lv_nmos", "slow_hot", tmp_path)
+
+
+def test_rst_table_rows_and_line_blocks():
+    lines = kit.rst_table(["Name", "Value"], [["a", ["1", "2"]], ["b", ""]])
+    assert lines == [
+        ".. list-table::", "   :header-rows: 1", "",
+        "   * - Name", "     - Value",
+        "   * - a", "     - | 1", "       | 2",
+        "   * - b", "     -",
+    ]

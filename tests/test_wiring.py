@@ -10,6 +10,7 @@ from conftest import ROOT
 sys.path.insert(0, str(ROOT / "layout"))
 
 import wiring  # noqa: E402
+from measure import MeasureError  # noqa: E402
 from wiring import WiringError  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "wiring_core.spice"
@@ -27,13 +28,6 @@ def test_known_answer():
     assert figures["difference_pct"] == pytest.approx(100 * 0.05 / 2.25)
 
 
-def test_units():
-    assert wiring.value("2f") == pytest.approx(2e-15)
-    assert wiring.value("450a") == pytest.approx(4.5e-16)
-    assert wiring.value("1.2e-15") == pytest.approx(1.2e-15)
-    assert wiring.value("0.003p") == pytest.approx(3e-15)
-
-
 def test_difference_in_both_orders():
     larger_a = wiring.figures(netlist(4.0, 2.0))
     larger_b = wiring.figures(netlist(2.0, 4.0))
@@ -49,7 +43,7 @@ def test_missing_net_fails():
 
 
 def test_garbled_value_fails():
-    with pytest.raises(WiringError, match="not a SPICE number"):
+    with pytest.raises(MeasureError, match="not a SPICE number"):
         wiring.figures("C0 outa vss one\nC1 outb vss 1f\n")
 
 

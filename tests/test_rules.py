@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,29 +12,37 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rules.py"
+sys.path.insert(0, str(ROOT))
+
+from sizing import kit  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("rules", SCRIPT)
 rules = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rules)
 
-LAYERS = {
-    "Activ": (1, 0),
-    "nSD:block": (7, 21),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "IND": (27, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "PWell:block": (46, 21),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+
+def kit_layers():
+    """Layer and datatype of each of the script's layers, read from the kit's KLayout layer table."""
+    table = kit.model_dir().parents[1] / "klayout" / "tech" / "sg13g2.lyp"
+    found = {(name, purpose): (int(layer), int(datatype)) for name, purpose, layer, datatype in
+             re.findall(r"<name>(\w+)\.(\w+)</name>\s*<source>(\d+)/(\d+)</source>", table.read_text())}
+    layers = {}
+    for name in rules.LAYERS:
+        base, _, purpose = name.partition(":")
+        layers[name] = found[(base, purpose or "drawing")]
+    return layers
+
+
+# drawn from the kit's numbers, so a slip in the script's table fails the cases as well
+LAYERS = kit_layers()
 
 RULE_PREFIXES = ["m1e", "m2e", "m3e", "m4e", "m5e", "m1f", "m2f", "m3f", "m4f", "m5f", "tm2br"]
 NAMES = ["lub_far_um", "lub_out_of_reach"] + [
     f"{prefix}_{kind}" for prefix in RULE_PREFIXES for kind in ("space_um", "violations")]
+
+
+def test_script_layers_are_the_kits():
+    assert rules.LAYERS == LAYERS
 
 
 def draw(path, boxes, name="TOP"):

@@ -1,6 +1,8 @@
 """Kit and corner lookup for the sizing sweeps."""
 
 import argparse
+import csv
+import io
 import os
 import re
 import shutil
@@ -187,12 +189,20 @@ def table_arguments(argv, description, item, known, check):
 
 
 def write_table(path, comments, columns, rows, digits):
-    """Write a CSV table with its comment header, in one step so that no partial file is left."""
-    lines = [f"# {comment}" for comment in comments] + [",".join(columns)]
-    lines += [",".join(f"{row[name]:.{digits}g}" for name in columns) for row in rows]
+    """Write a CSV table with its comment header, in one step so that no partial file is left.
+
+    Numbers are written to the given significant digits and words as they are.
+    """
+    lines = io.StringIO()
+    lines.writelines(f"# {comment}\n" for comment in comments)
+    writer = csv.writer(lines, lineterminator="\n")
+    writer.writerow(columns)
+    for row in rows:
+        writer.writerow([f"{row[name]:.{digits}g}" if isinstance(row[name], (int, float)) else row[name]
+                         for name in columns])
     path = Path(path)
     partial = path.with_suffix(".part")
-    partial.write_text("\n".join(lines) + "\n")
+    partial.write_text(lines.getvalue())
     partial.replace(path)
 
 

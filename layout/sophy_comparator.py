@@ -1,14 +1,9 @@
 #!/usr/bin/env python3
 """SOPHY comparator core layout"""
-import pathlib
 import sys
 
-import gdstk
-
-ACTIV, GATPOLY, CONT, METAL1, PSD, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (19, 0), (10, 0)
-VIA2, METAL3, NWELL, THICKGATEOX = (29, 0), (30, 0), (31, 0), (44, 0)
-# Magic reads labels from the text purpose of the pin layers (datatype 25).
-TEXT = 25
+from draw import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, RING_W, THICKGATEOX, column, cut, gate,
+                  gates_and_nodes, label, m1, new_cell, rect, ring, stack, tie_ring, via1, via2, write)
 
 # Side A's load units as (row, position from the centre line), side B mirrored.
 # An empty slot is drawn as a dummy on vdd, and the two slots that share a drain
@@ -18,98 +13,7 @@ CROSS_UNITS = 7
 DIODE_SLOTS = [("upper", 0), ("upper", 1), ("upper", 3), ("lower", 1), ("lower", 3)]
 CROSS_SLOTS = [("upper", 2), ("upper", 4), ("upper", 5), ("lower", 0), ("lower", 2), ("lower", 4), ("lower", 5)]
 
-lib = gdstk.Library("sophy", unit=1e-6, precision=1e-9)
-top = lib.new_cell("sophy_comparator")
-
-
-def snap(v):
-    return round(v / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def ring(layer, x, y0, y1, w):
-    """A ring of width w whose outer edge is x = +-x, y = y0 and y = y1."""
-    rect(layer, -x, y0, x, y0 + w)
-    rect(layer, -x, y1 - w, x, y1)
-    rect(layer, -x, y0, -x + w, y1)
-    rect(layer, x - w, y0, x, y1)
-
-
-def label(text, layer, x, y):
-    top.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
-
-
-def cut(x, y, layer=CONT, size=0.16):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via1(x, y):  # Metal1 and Metal2 around it come from the wires that it joins
-    cut(x, y, VIA1, 0.19)
-
-
-def via2(x, y):
-    cut(x, y, VIA2, 0.19)
-
-
-def stack(x, y):
-    """Metal1 pad on a poly contact up to Metal3."""
-    rect(METAL1, x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-    via1(x, y)
-    rect(METAL2, x - 0.25, y - 0.145, x + 0.25, y + 0.145)
-    via2(x, y)
-
-
-def m1(x, ya, yb, half=0.13):
-    rect(METAL1, x - half, ya, x + half, yb)
-
-
-def cuts_along(a0, a1, pitch=0.5):
-    """Centres of contacts along a0..a1, 0.07 in from both ends."""
-    n = int((a1 - a0 - 0.14 - 0.16) / pitch + 1e-6) + 1
-    start = (a0 + a1) / 2 - (n - 1) * pitch / 2
-    return [start + i * pitch for i in range(n)]
-
-
-def tie_ring(x, y0, y1):
-    """Activ and Metal1 rings with contacts all round; the implant is drawn apart."""
-    ring(ACTIV, x, y0, y1, RING_W)
-    ring(METAL1, x - 0.03, y0 + 0.03, y1 - 0.03, RING_W - 0.06)
-    for along in cuts_along(-x + RING_W, x - RING_W):
-        cut(along, y0 + RING_W / 2)
-        cut(along, y1 - RING_W / 2)
-    for along in cuts_along(y0 + RING_W, y1 - RING_W):
-        cut(-x + RING_W / 2, along)
-        cut(x - RING_W / 2, along)
-
-
-def column(x, ya, yb, reach=()):
-    """Contacts across the diffusion ya..yb at x, under Metal1 that also reaches the y values in reach."""
-    ys = cuts_along(ya, yb, 0.34)
-    for y in ys:
-        cut(x, y)
-    m1(x, min([ys[0] - 0.13, *reach]), max([ys[-1] + 0.13, *reach]))
-
-
-def gate(x0, x1, ya, yb, pad):
-    """Poly over the diffusion ya..yb; a contact on the pad side (+1 above, -1 below). Returns its centre."""
-    rect(GATPOLY, x0, ya - (0.38 if pad < 0 else 0.18), x1, yb + (0.38 if pad > 0 else 0.18))
-    x, y = (x0 + x1) / 2, (yb + 0.23 if pad > 0 else ya - 0.23)
-    cut(x, y)
-    return x, y
-
-
-def gates_and_nodes(l, count, sd=0.40):
-    """A row symmetric about x = 0 with an even count of gates: gate spans and contact columns, left to right.
-    The end columns sit 0.2 from their gate, and the diffusion ends 0.15 beyond them."""
-    half = [(sd / 2 + i * (l + sd), sd / 2 + i * (l + sd) + l) for i in range(count // 2)]
-    spans = [(-b, -a) for a, b in reversed(half)] + half
-    outer = half[-1][1] + 0.2
-    nodes = [-outer] + [(-b - sd / 2) for a, b in reversed(half[:-1])] + [0.0] + [b + sd / 2 for a, b in half[:-1]] + [outer]
-    return spans, nodes
+new_cell("sophy_comparator")
 
 
 def nmos_dummy(s, x_in, ya, w, l, pad, ring_x):
@@ -125,7 +29,6 @@ def nmos_dummy(s, x_in, ya, w, l, pad, ring_x):
 
 
 # floorplan, bottom up
-RING_W = 0.36            # Activ width of both tie rings
 SUB_X, SUB_Y0 = 23.36, 0.0  # outer edge of the substrate-tie ring
 SW_Y0, SW_W, SW_L = 1.2, 2.0, 0.45  # hv tail switch, two fingers of 2 um
 FOOT_Y, NBIAS_Y = 3.75, 4.35  # Metal2 tracks under the tail row
@@ -289,7 +192,5 @@ for y in SHIELDS:  # vdd shields, tied to the well-tie ring at both ends
     for s in (-1, 1):
         via1(s * (TIE_X - RING_W / 2), y)
 
-out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/sophy_comparator.gds")
-out.parent.mkdir(parents=True, exist_ok=True)
-lib.write_gds(out)
+out = write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/sophy_comparator.gds")
 print(f"wrote {out}: {2 * (SUB_X + 0.1):.2f} x {SUB_Y1 - SUB_Y0 + 0.2:.2f} um")

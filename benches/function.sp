@@ -18,7 +18,7 @@ let bor_n = v(bor_n)
 wrdata function.txt bor_n
 
 * write the windows where the flag's answer is fixed
-echo "expect 3e-6 30e-6 low" > schedule.txt
+echo "expect 0 30e-6 low" > schedule.txt
 echo "expect 32.5e-6 44e-6 high" >> schedule.txt
 echo "expect 52e-6 62e-6 low" >> schedule.txt
 echo "expect 68e-6 80e-6 high" >> schedule.txt

@@ -159,27 +159,60 @@ def kick(time, tap, edge, fit_span=2e-6, look_before=1e-6, look_after=2e-6):
     return 1e3 * worst
 
 
-def response(wave, vdd):
-    """Delay from the middle of the VDDIO step to the flag's falling edge, in ns."""
+def step_edge(wave, vdd, direction, after=None):
+    """Delay from the middle of the steepest VDDIO step in one direction to the flag's edge the same way, in s.
+
+    A falling step must find the flag released and a rising one asserted. The step is
+    sought after the time given, and no flag edge back may follow before the next step.
+    """
     time, vddio, flag = wave["time"], wave["vddio"], wave["bor_n"]
-    rates = [(vddio[i] - vddio[i - 1]) / (time[i] - time[i - 1]) for i in range(1, len(time))]
-    steepest = min(range(len(rates)), key=lambda i: rates[i])
-    if rates[steepest] > -1e3:
-        raise MeasureError("no falling VDDIO step found")
+    sign = -1 if direction == "fall" else 1
+    name = "falling" if direction == "fall" else "rising"
+    first = 1 if after is None else next((k for k in range(1, len(time)) if time[k - 1] >= after), len(time))
+    rates = [(k - 1, sign * (vddio[k] - vddio[k - 1]) / (time[k] - time[k - 1])) for k in range(first, len(time))]
+    if not rates:
+        raise MeasureError(f"no {name} VDDIO step found")
+    steepest, rate = max(rates, key=lambda item: item[1])
+    if rate < 1e3:
+        raise MeasureError(f"no {name} VDDIO step found")
     before = at(time, vddio, max(time[0], time[steepest] - 50e-9))
-    after = at(time, vddio, min(time[-1], time[steepest + 1] + 50e-9))
-    middle = crossings(time, vddio, (before + after) / 2, "fall")
+    after_level = at(time, vddio, min(time[-1], time[steepest + 1] + 50e-9))
+    middle = crossings(time, vddio, (before + after_level) / 2, direction)
     if not middle:
-        raise MeasureError("the VDDIO step has no middle crossing")
+        raise MeasureError(f"the {name} VDDIO step has no middle crossing")
     step = min(middle, key=lambda moment: abs(moment - time[steepest]))
-    if at(time, flag, step) < 0.9 * vdd:
-        raise MeasureError("the flag was not released before the step, so no edge is timed")
-    edges = [moment for moment in crossings(time, flag, vdd / 2, "fall") if moment > step]
+    level = at(time, flag, step)
+    if direction == "fall" and level < 0.9 * vdd:
+        raise MeasureError("the flag was not released before the falling step, so no edge is timed")
+    if direction == "rise" and level > 0.1 * vdd:
+        raise MeasureError("the flag was not asserted before the rising step, so no edge is timed")
+    edges = [moment for moment in crossings(time, flag, vdd / 2, direction) if moment > step]
     if not edges:
-        raise MeasureError("the flag did not fall after the step")
-    if any(moment > step for moment in crossings(time, flag, vdd / 2, "rise")):
-        raise MeasureError("the flag rose again after the step")
-    return {"delay_ns": 1e9 * (edges[0] - step)}
+        raise MeasureError(f"the flag did not follow the {name} step")
+    back = "rise" if direction == "fall" else "fall"
+    if any(moment > edges[0] for moment in crossings(time, flag, vdd / 2, back)):
+        raise MeasureError(f"the flag moved back after the {name} step")
+    return step, edges[0] - step
+
+
+def response(wave, vdd):
+    """Delays from the middle of each VDDIO step to the flag's edge, in ns.
+
+    The falling step asserts the flag and gives delay_ns. A rising step after it, where
+    the bench has one, releases the flag and gives release_ns.
+    """
+    time, vddio = wave["time"], wave["vddio"]
+    rising = [k for k in range(1, len(time)) if (vddio[k] - vddio[k - 1]) / (time[k] - time[k - 1]) > 1e3]
+    if not rising:
+        step, delay = step_edge(wave, vdd, "fall")
+        return {"delay_ns": 1e9 * delay}
+    split = time[rising[-1] - 1] - 100e-9
+    falling = {name: [value for moment, value in zip(time, values) if moment <= split] for name, values in wave.items()}
+    step, delay = step_edge(falling, vdd, "fall")
+    if step >= split:
+        raise MeasureError("the rising VDDIO step comes before the falling one")
+    _, release = step_edge(wave, vdd, "rise", after=split)
+    return {"delay_ns": 1e9 * delay, "release_ns": 1e9 * release}
 
 
 def count_edges(wave, vdd):
@@ -217,25 +250,35 @@ def taprange(wave, vdd):
     return {"wrong_us": 1e6 * wrong}
 
 
-def enable(wave, vdd):
-    """Ready time at a healthy VDDIO, and the flag while disabled and while low."""
+def enable(wave, vdd, band=("bor_n_band_low", "bor_n_band_high")):
+    """Ready and disable times at a healthy VDDIO, and the flag while disabled, low and inside the band."""
     time = wave["time"]
     starts = crossings(time, wave["en"], vdd / 2, "rise")
-    if len(starts) != 1:
-        raise MeasureError(f"expected one enable edge, got {len(starts)}")
-    start = starts[0]
+    stops = crossings(time, wave["en"], vdd / 2, "fall")
+    if len(starts) != 1 or len(stops) != 1 or stops[0] <= starts[0]:
+        raise MeasureError(f"expected one enable pulse, got {len(starts)} rising and {len(stops)} falling en edges")
+    start, stop = starts[0], stops[0]
     healthy = wave["bor_n"]
-    if healthy[-1] < 0.9 * vdd:
-        raise MeasureError("the flag was never released at the healthy VDDIO")
-    rises = [moment for moment in crossings(time, healthy, vdd / 2, "rise") if moment > start]
+    if max(window(time, healthy, start, stop)) < 0.9 * vdd:
+        raise MeasureError("the flag was not released at the healthy VDDIO before en fell")
+    rises = [moment for moment in crossings(time, healthy, vdd / 2, "rise") if start < moment < stop]
     if not rises:
         raise MeasureError("no release after enable")
+    falls = [moment for moment in crossings(time, healthy, vdd / 2, "fall") if moment > rises[-1]]
+    if not falls or at(time, healthy, time[-1]) > 0.1 * vdd:
+        raise MeasureError("the flag was not asserted after en fell")
+    missing = [name for name in band if name not in wave]
+    if missing:
+        raise MeasureError(f"no wave for {', '.join(missing)}")
     low = window(time, wave["bor_n_low"], start, time[-1])
     off = window(time, healthy, 0, start) + window(time, wave["bor_n_low"], 0, start)
+    inside = [max(window(time, wave[name], start, time[-1])) for name in band]
     return {
         "ready_ns": 1e9 * (rises[-1] - start),
+        "disable_ns": 1e9 * (falls[0] - stop),
         "low_flag_v": max(low),
         "off_flag_v": max(off),
+        "band_flag_v": max(inside),
     }
 
 
@@ -375,10 +418,29 @@ def lv_nets(cells, cell, prefix="", names=None):
     return found
 
 
-def stress(states, transient, nets):
-    """Highest voltage between any two lv nets: settled states, and the peak of one transient."""
-    def spread(columns, index):
-        levels = [columns[net][index] if net != "0" else 0.0 for net in nets]
+def lv_devices(cells, cell, prefix="", names=None):
+    """Terminal nets of every sg13_lv device of the cell, in hierarchical names."""
+    ports, lines = cells[cell]
+    names = names or {port: port for port in ports}
+    found = []
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if not words[0].startswith("x"):
+            continue
+        model = words[-1]
+        nets = [names.get(net, prefix + net) for net in words[1:-1]]
+        if model.startswith("sg13_lv_"):
+            found.append((prefix + words[0], tuple(nets)))
+        elif model in cells:
+            found += lv_devices(cells, model, f"{prefix}{words[0]}.", dict(zip(cells[model][0], nets)))
+    return found
+
+
+def stress(states, transient, nets, devices=()):
+    """Highest voltage between any two lv nets in settled states, and the highest across one lv
+    device's own terminals during a transient (across any two lv nets where no devices are given)."""
+    def spread(columns, index, group=None):
+        levels = [columns[net][index] if net != "0" else 0.0 for net in (group or nets)]
         return max(levels) - min(levels)
 
     def check(columns, name):
@@ -394,19 +456,27 @@ def stress(states, transient, nets):
         settled.append(spread(columns, -1))
     check(transient, "transient")
     length = len(transient["time"])
-    peak = max(spread(transient, index) for index in range(length))
+    if devices:
+        groups = [tuple(net if net == "0" else f"v({net})" for net in terminals) for _, terminals in devices]
+        missing = {net for group in groups for net in group if net != "0" and net not in transient}
+        if missing:
+            raise MeasureError(f"transient lacks device nets {sorted(missing)[:5]}")
+        peak = max(spread(transient, index, group) for index in range(length) for group in set(groups))
+    else:
+        peak = max(spread(transient, index) for index in range(length))
     return {"lv_max_v": max(settled), "lv_peak_v": peak, "states": len(settled)}
 
 
 def stress_nets(top_cell_file, dut_prefix, port_nets):
-    """lv nets of the monitor in ngspice's raw-file names."""
+    """lv nets of the monitor in ngspice's raw-file names, and each lv device's terminals."""
     cells = read_cells(top_cell_file)
     if "sophy" not in cells:
         raise MeasureError("the top cell sophy is missing")
     ports = cells["sophy"][0]
     mapping = {port: port_nets[port] for port in ports}
     nets = lv_nets(cells, "sophy", dut_prefix, mapping)
-    return {net if net == "0" else f"v({net})" for net in nets}
+    devices = lv_devices(cells, "sophy", dut_prefix, mapping)
+    return {net if net == "0" else f"v({net})" for net in nets}, devices
 
 
 # command line
@@ -441,7 +511,8 @@ def run(bench):
     if bench == "taprange":
         return taprange(read_wave(here / "taprange.txt", ["tap", "bor_n"]), vdd)
     if bench == "enable":
-        return enable(read_wave(here / "enable.txt", ["en", "bor_n", "bor_n_low"]), vdd)
+        columns = ["en", "bor_n", "bor_n_low", "bor_n_band_low", "bor_n_band_high"]
+        return enable(read_wave(here / "enable.txt", columns), vdd)
     if bench == "powerup":
         figures = {}
         for name in ("fast", "slow"):
@@ -458,9 +529,10 @@ def run(bench):
             "vddio": "xh.vddio", "vdd": "xh.vdd", "vss": "0", "vref": "xh.vref",
             "ibias": "xh.ibias", "en": "xh.en", "bor_n": "bor_n",
         }
-        nets = stress_nets(ROOT / "cells" / "sophy.spice", "xh.xdut.", ports)
+        # The deck as run holds the top cell that was simulated, schematic or extracted.
+        nets, devices = stress_nets(here / "run.sp", "xh.xdut.", ports)
         states = {path.name: read_raw(path) for path in sorted(here.glob("state_*"))}
-        return stress(states, read_raw(here / "transient.raw"), nets)
+        return stress(states, read_raw(here / "transient.raw"), nets, devices)
     raise MeasureError(f"no bench {bench!r}")
 
 

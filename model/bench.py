@@ -10,13 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from measure import READ_BEFORE_S, MeasureError, at, crossings, print_figures, read_wave, response  # noqa: E402
+from measure import READ_BEFORE_S, MeasureError, at, crossings, enable, print_figures, read_wave, response  # noqa: E402
 from sizing import kit  # noqa: E402
 
 CARD = "sophy_comparator.model"
 TOP_CELL = ROOT / "cells" / "sophy.spice"
 MODEL_CELL = ROOT / "model" / "sophy_model.spice"
 TRIP_DECK = ROOT / "benches" / "trip.sp"
+ENABLE_DECK = ROOT / "benches" / "enable.sp"
+ENABLE_COLUMNS = ["en", "bor_n", "bor_n_low", "bor_n_band_low", "bor_n_band_high"]
 HARNESS = ROOT / "benches" / "harness.sp"
 
 VREF_V = 0.6
@@ -293,6 +295,13 @@ class Bench:
         wave = simulate(self.here / name, deck, "trip.txt", ["tap", "vddio", "bor_n"])
         return trips(wave["time"], wave["tap"], wave["bor_n"], self.vdd)
 
+    def model_enable(self, files):
+        """The model's flag after enable with VDDIO between the trips, on the enable bench."""
+        deck = monitor_deck("SOPHY model bench: enable_model", files, "* sophy_model stands in for the top cell",
+                            model_harness(), ENABLE_DECK.read_text())
+        wave = simulate(self.here / "enable_model", deck, "enable.txt", ENABLE_COLUMNS)
+        return enable(wave, self.vdd)["band_flag_v"]
+
     def run(self):
         # characterise the extracted core
         say("comparator and output stage on transistors")
@@ -310,7 +319,10 @@ class Bench:
         say("whole monitor on the model")
         files = [*self.base, MODEL_CELL, self.here / CARD]
         model_tap = self.monitor("monitor_model", files, "* sophy_model stands in for the top cell", model_harness())
+        say("model enabled between the trips")
+        band_flag = self.model_enable(files)
         return agreement(transistor_tap, model_tap) | {
+            "band_flag_v": band_flag,
             "delay_error_ns": 1e9 * abs(delay - transistors["delay"]),
             "fall_mv": 1e3 * card["vfall"],
             "rise_mv": 1e3 * card["vrise"],

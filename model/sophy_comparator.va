@@ -32,13 +32,16 @@ module sophy_comparator_va(inp, inn, en, flag, vdd, vss);
             end
         end
 
-        // state: tau dx/dt = tanh((u + feedback x) / vsmooth) - x
+        // state: tau dx/dt = tanh((u + feedback x) / vsmooth) - x, held at -1 while en is low
+        // The transistors come out of power-down with the flag asserted, so a release inside
+        // the band has to wait for the rising trip here too.
         tau = delay / ln(2);
-        I(state) <+ V(state) - tanh((V(inp, inn) - midpoint + feedback * V(state)) / vsmooth);
+        enabled = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / 20m));
+        I(state) <+ enabled * (V(state) - tanh((V(inp, inn) - midpoint + feedback * V(state)) / vsmooth));
+        I(state) <+ (1 - enabled) * (V(state) + 1);
         I(state) <+ ddt(tau * V(state));
 
         // flag follows the state, held low while en is low
-        enabled = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / 20m));
         drive = V(vdd, vss) * enabled * (1 + V(state)) / 2;
         I(flag, vss) <+ (V(flag, vss) - drive) / rout;
     end

@@ -1,6 +1,7 @@
 """Block benches at the corner crossings"""
 
 import argparse
+import csv
 import datetime
 import math
 import re
@@ -18,6 +19,9 @@ from sizing.run import prepare
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "blocks"
 PAGE = ROOT / "doc" / "crossings.rst"
+TRIP_FOLDER = ROOT / "build" / "crossings"
+TRIP_SAMPLES = 30
+TRIP_LIMITS = (2.842, 2.958)
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 MESSAGE = re.compile(r"^(\w+): (.+)$")
@@ -317,9 +321,96 @@ def run_all(blocks, corners, kit_name, jobs, timeout, keep):
     return results
 
 
+# trip row with mismatch
+
+@dataclass
+class TripOutcome:
+    corner: str
+    low: float | None = None
+    high: float | None = None
+    samples: int = 0
+    problems: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.problems
+
+
+def trip_config(corners):
+    """A configuration that adds the crossings to the monitor's own, for signoff sim."""
+    lines = ['include = "signoff/sophy.toml"', 'name = "crossings"', ""]
+    for name in corners:
+        setting = kit.corner(name)
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{setting["process"]}"',
+                  f"vdd = {setting['vdd']:g}", f"temp = {setting['temp']:g}"]
+        for key in ("res", "cap"):
+            if setting[key] != "typ":
+                lines.append(f'{key} = "{setting[key]}"')
+        lines += [f"params = {{vddio = {setting['vddio']:g}}}", ""]
+    return "\n".join(lines)
+
+
+def trip_window(values_text, corner, samples):
+    """Mean - 3 sigma and mean + 3 sigma of the falling trip from signoff's values.csv."""
+    where = f"{corner}, 3sigma of {samples} samples"
+    found = []
+    for line in values_text.splitlines()[1:]:
+        fields = next(csv.reader([line]), [])
+        if len(fields) < 3 or fields[0] != "trip_fall":
+            continue
+        if fields[1] != where:
+            raise ValueError(f"trip_fall is given for '{fields[1]}', not for '{where}'")
+        try:
+            found.append(float(fields[2]))
+        except ValueError:
+            raise ValueError(f"garbled trip_fall value '{fields[2]}'") from None
+    if len(found) != 2:
+        raise ValueError(f"expected the two edges of the trip_fall window, found {len(found)} values")
+    return min(found), max(found)
+
+
+def run_trip(corner, config, samples, jobs):
+    """The trip row with its mismatch samples at one crossing."""
+    out = TRIP_FOLDER / corner
+    outcome = TripOutcome(corner, samples=samples)
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), "trip", "--corner", corner,
+               "--samples", str(samples), "-j", str(jobs), "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (TRIP_FOLDER / f"{corner}.log").write_text(result.stdout + result.stderr)
+    status = [line for line in result.stdout.splitlines() if line.startswith("row trip_fall")]
+    if result.returncode != 0:
+        outcome.problems.append(f"signoff sim exited with status {result.returncode}")
+    if status and " met " not in status[0]:
+        outcome.problems.append(status[0].removeprefix("row "))
+    try:
+        outcome.low, outcome.high = trip_window((out / "spec" / "values.csv").read_text(), corner, samples)
+    except (OSError, ValueError) as error:
+        outcome.problems.append(f"no trip window ({error})")
+        return outcome
+    if outcome.low < TRIP_LIMITS[0] or outcome.high > TRIP_LIMITS[1]:
+        outcome.problems.append(f"window {outcome.low:.4f} to {outcome.high:.4f} V outside "
+                                f"{TRIP_LIMITS[0]} to {TRIP_LIMITS[1]} V")
+    return outcome
+
+
+def run_trips(corners, samples, jobs):
+    TRIP_FOLDER.mkdir(parents=True, exist_ok=True)
+    config = TRIP_FOLDER / "signoff.toml"
+    config.write_text(trip_config(corners))
+    outcomes = []
+    for corner in corners:
+        print(f"crossings: trip row with {samples} samples at {corner}", flush=True)
+        outcome = run_trip(corner, config, samples, jobs)
+        verdict = "PASS" if outcome.passed else "FAIL"
+        window = "" if outcome.low is None else f", {outcome.low:.4f} to {outcome.high:.4f} V"
+        print(f"crossings: trip at {corner}: {verdict}{window}", flush=True)
+        outcomes.append(outcome)
+    return outcomes
+
+
 # page
 
-def page(results, corners, date):
+def page(results, corners, date, trips=()):
     blocks = list(dict.fromkeys(outcome.block for outcome in results))
     by_pair = {(outcome.block, outcome.corner): outcome for outcome in results}
     failed = [outcome for outcome in results if not outcome.passed]
@@ -374,6 +465,24 @@ def page(results, corners, date):
         reasons = "; ".join(outcome.problems)
         lines += [f"``{outcome.block}`` at ``{outcome.corner}``: {reasons}.", ""]
 
+    # give the trip row at each crossing
+    if trips:
+        samples = trips[0].samples
+        lines += ["Trip row with mismatch", "----------------------", ""]
+        lines += [
+            f"The whole-monitor trip testbench ran {samples} mismatch samples at each crossing with",
+            "``signoff sim``, and signoff's mean +/- 3 sigma window of the falling VDDIO trip is",
+            f"judged against the specification's {TRIP_LIMITS[0]} to {TRIP_LIMITS[1]} V.",
+            "",
+        ]
+        rows = []
+        for outcome in trips:
+            window = "none" if outcome.low is None else f"{outcome.low:.4f} to {outcome.high:.4f} V"
+            verdict = "PASS" if outcome.passed else "FAIL: " + "; ".join(outcome.problems)
+            rows.append([f"``{outcome.corner}``", window, verdict])
+        lines += kit.rst_table(["Crossing", "Falling trip, mean +/- 3 sigma", "Verdict"], rows)
+        lines.append("")
+
     # list the rows
     lines += ["Rows", "----", ""]
     lines += [
@@ -407,6 +516,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--timeout", type=int, default=1800)
     parser.add_argument("--keep", action="store_true", help="keep the run folders after a clean run")
+    parser.add_argument("--trip-samples", type=int, default=TRIP_SAMPLES,
+                        help="mismatch samples of the trip row at each crossing; 0 leaves it out")
     args = parser.parse_args(argv)
     corners = args.corner or list(kit.CROSSINGS)
     blocks = args.block or list(BLOCKS)
@@ -425,14 +536,18 @@ def main(argv=None):
         kit.model_dir(args.kit)
         if shutil.which("ngspice") is None:
             raise kit.KitError("ngspice is not on PATH")
+        if args.trip_samples > 0 and shutil.which("signoff") is None:
+            raise kit.KitError("signoff is not on PATH")
     except (kit.KitError, ValueError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
 
     results = run_all(blocks, corners, args.kit, args.jobs, args.timeout, args.keep)
-    write_page(args.out, page(results, corners, datetime.date.today().isoformat()))
-    failed = [outcome for outcome in results if not outcome.passed]
-    print(f"crossings: {len(results) - len(failed)} of {len(results)} runs pass, page written to {args.out}")
+    trips = run_trips(corners, args.trip_samples, args.jobs) if args.trip_samples > 0 else []
+    write_page(args.out, page(results, corners, datetime.date.today().isoformat(), trips))
+    failed = [outcome for outcome in [*results, *trips] if not outcome.passed]
+    total = len(results) + len(trips)
+    print(f"crossings: {total - len(failed)} of {total} runs pass, page written to {args.out}")
     return 1 if failed else 0
 
 

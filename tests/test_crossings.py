@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -307,3 +308,61 @@ def test_command_writes_nothing_on_bad_names(tmp_path, monkeypatch, capsys):
     assert not out.exists()
     errors = capsys.readouterr().err
     assert "nokit" in errors and "slow_warm" in errors
+
+
+# trip row with mismatch
+
+def values_csv(low, high, corner="fast_cold", samples=30):
+    where = f'"{corner}, 3sigma of {samples} samples"'
+    return "\n".join([
+        "row,where,value,unit,netlist",
+        f"trip_fall,{where},{low},V,schematic",
+        f"trip_fall,{where},{high},V,schematic",
+        "hysteresis,fast_cold,12.99,mV,schematic",
+    ]) + "\n"
+
+
+def test_trip_window_known_answer_in_both_orders():
+    assert crossings.trip_window(values_csv(2.8886, 2.9050), "fast_cold", 30) == (2.8886, 2.9050)
+    assert crossings.trip_window(values_csv(2.9050, 2.8886), "fast_cold", 30) == (2.8886, 2.9050)
+
+
+def test_trip_window_refuses_another_sample_count_or_corner():
+    with pytest.raises(ValueError, match="3sigma of 30"):
+        crossings.trip_window(values_csv(2.88, 2.90, samples=29), "fast_cold", 30)
+    with pytest.raises(ValueError, match="slow_hot"):
+        crossings.trip_window(values_csv(2.88, 2.90), "slow_hot", 30)
+
+
+def test_trip_window_refuses_a_missing_edge_or_garbled_value():
+    text = values_csv(2.88, 2.90)
+    one_edge = "\n".join(line for k, line in enumerate(text.splitlines()) if k != 2) + "\n"
+    with pytest.raises(ValueError, match="found 1"):
+        crossings.trip_window(one_edge, "fast_cold", 30)
+    with pytest.raises(ValueError, match="garbled"):
+        crossings.trip_window(values_csv("2.88V", 2.90), "fast_cold", 30)
+    with pytest.raises(ValueError, match="found 0"):
+        crossings.trip_window("row,where,value,unit,netlist\n", "fast_cold", 30)
+
+
+def test_trip_config_adds_each_crossing_with_its_passives():
+    text = crossings.trip_config(["fast_cold", "slow_cold_fast_passives"])
+    assert text.startswith('include = "signoff/sophy.toml"')
+    assert 'name = "fast_cold"' in text and 'process = "ff"' in text
+    assert text.count('res = "bcs"') == 1
+    assert "vddio = 3.6" in text
+
+
+def test_trip_outcome_outside_the_limits_fails(tmp_path, monkeypatch):
+    out = tmp_path / "fast_cold" / "spec"
+    out.mkdir(parents=True)
+    (out / "values.csv").write_text(values_csv(2.8400, 2.9050))
+    monkeypatch.setattr(crossings, "TRIP_FOLDER", tmp_path)
+
+    def finished(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 0, "row trip_fall, met on the schematic\n", "")
+
+    monkeypatch.setattr(crossings.subprocess, "run", finished)
+    outcome = crossings.run_trip("fast_cold", crossings.ROOT / "build" / "x.toml", 30, 1)
+    assert not outcome.passed
+    assert "outside 2.842 to 2.958" in outcome.problems[0]

@@ -157,18 +157,31 @@ def test_trip_refuses_start_below():
 
 # response
 
-def response_wave(delay, released=True):
-    time = [k * 5e-9 for k in range(0, 4001)]
-    step = 10e-6
-    vddio = []
+def response_wave(delay, released=True, release=None, asserted=True):
+    """A falling VDDIO step at 10 us and, with a release delay, a rising one at 20 us."""
+    time = [k * 5e-9 for k in range(0, 4001 if release is None else 6001)]
+    vddio, flag = [], []
     for moment in time:
-        if moment < step:
+        if moment < 10e-6:
             vddio.append(2.91)
-        elif moment < step + 10e-9:
-            vddio.append(2.91 - 0.108 * (moment - step) / 10e-9)
-        else:
+        elif moment < 10.01e-6:
+            vddio.append(2.91 - 0.108 * (moment - 10e-6) / 10e-9)
+        elif release is None or moment < 18e-6:
             vddio.append(2.802)
-    flag = [VDD if released and moment < step + 5e-9 + delay else 0.0 for moment in time]
+        elif moment < 19e-6:
+            vddio.append(2.802 + 0.155 * (moment - 18e-6) / 1e-6)
+        elif moment < 20e-6:
+            vddio.append(2.957)
+        elif moment < 20.01e-6:
+            vddio.append(2.957 + 0.108 * (moment - 20e-6) / 10e-9)
+        else:
+            vddio.append(3.065)
+        high = released and moment < 10.005e-6 + delay
+        if release is not None and moment >= 20.005e-6 + release:
+            high = True
+        if release is not None and not asserted and moment >= 15e-6:
+            high = True
+        flag.append(VDD if high else 0.0)
     return {"time": time, "vddio": vddio, "bor_n": flag}
 
 
@@ -177,15 +190,40 @@ def test_response_known_delay():
     assert measure.response(response_wave(75e-9), VDD)["delay_ns"] == pytest.approx(75, abs=5)
 
 
+def test_response_known_release_delay():
+    figures = measure.response(response_wave(150e-9, release=60e-9), VDD)
+    assert figures["delay_ns"] == pytest.approx(150, abs=5)
+    assert figures["release_ns"] == pytest.approx(60, abs=5)
+    figures = measure.response(response_wave(60e-9, release=150e-9), VDD)
+    assert figures["delay_ns"] == pytest.approx(60, abs=5)
+    assert figures["release_ns"] == pytest.approx(150, abs=5)
+
+
+def test_response_without_rising_step_has_no_release():
+    assert "release_ns" not in measure.response(response_wave(150e-9), VDD)
+
+
 def test_response_needs_released_flag():
     with pytest.raises(MeasureError, match="not released"):
         measure.response(response_wave(150e-9, released=False), VDD)
+
+
+def test_response_needs_asserted_flag_before_release():
+    with pytest.raises(MeasureError, match="moved back|not asserted"):
+        measure.response(response_wave(150e-9, release=60e-9, asserted=False), VDD)
 
 
 def test_response_needs_a_step():
     wave = response_wave(150e-9)
     wave["vddio"] = [2.91] * len(wave["time"])
     with pytest.raises(MeasureError, match="step"):
+        measure.response(wave, VDD)
+
+
+def test_response_flag_that_never_releases_fails():
+    wave = response_wave(150e-9, release=60e-9)
+    wave["bor_n"] = [level if moment < 20e-6 else 0.0 for moment, level in zip(wave["time"], wave["bor_n"])]
+    with pytest.raises(MeasureError, match="did not follow the rising"):
         measure.response(wave, VDD)
 
 
@@ -242,29 +280,57 @@ def test_taprange_needs_full_sweep():
 
 # enable
 
-def enable_wave(ready=600e-9, low_glitch=0.0):
+def enable_wave(ready=600e-9, low_glitch=0.0, disable=40e-9, band=(0.0, 0.0)):
+    """en high from 5 us to 8 us, the healthy flag released after ready and asserted after disable."""
     time = [k * 10e-9 for k in range(1001)]
-    en = [VDD if t > 5e-6 else 0.0 for t in time]
-    healthy = [VDD if t > 5e-6 + ready else 0.0 for t in time]
+    en = [VDD if 5e-6 < t < 8e-6 else 0.0 for t in time]
+    healthy = [VDD if 5e-6 + ready < t < 8e-6 + disable else 0.0 for t in time]
     low = [low_glitch if 6e-6 < t < 6.1e-6 else 0.0 for t in time]
-    return {"time": time, "en": en, "bor_n": healthy, "bor_n_low": low}
+    band_low = [band[0] if 5.5e-6 < t < 7e-6 else 0.0 for t in time]
+    band_high = [band[1] if 5.5e-6 < t < 7e-6 else 0.0 for t in time]
+    return {"time": time, "en": en, "bor_n": healthy, "bor_n_low": low,
+            "bor_n_band_low": band_low, "bor_n_band_high": band_high}
 
 
-def test_enable_known_ready_time():
-    figures = measure.enable(enable_wave(ready=600e-9), VDD)
+def test_enable_known_ready_and_disable_times():
+    figures = measure.enable(enable_wave(ready=600e-9, disable=40e-9), VDD)
     assert figures["ready_ns"] == pytest.approx(600, abs=15)
+    assert figures["disable_ns"] == pytest.approx(40, abs=15)
     assert figures["low_flag_v"] == 0.0
     assert figures["off_flag_v"] == 0.0
+    assert figures["band_flag_v"] == 0.0
+    figures = measure.enable(enable_wave(ready=300e-9, disable=200e-9), VDD)
+    assert figures["ready_ns"] == pytest.approx(300, abs=15)
+    assert figures["disable_ns"] == pytest.approx(200, abs=15)
 
 
 def test_enable_reports_glitch_at_low_vddio():
     assert measure.enable(enable_wave(low_glitch=0.4), VDD)["low_flag_v"] == pytest.approx(0.4)
 
 
+def test_enable_band_takes_the_worse_copy_in_both_orders():
+    assert measure.enable(enable_wave(band=(1.1, 0.2)), VDD)["band_flag_v"] == pytest.approx(1.1)
+    assert measure.enable(enable_wave(band=(0.2, 1.1)), VDD)["band_flag_v"] == pytest.approx(1.1)
+
+
 def test_enable_never_released_fails():
     wave = enable_wave()
     wave["bor_n"] = [0.0] * len(wave["time"])
     with pytest.raises(MeasureError):
+        measure.enable(wave, VDD)
+
+
+def test_enable_never_asserted_after_disable_fails():
+    wave = enable_wave()
+    wave["bor_n"] = [VDD if t > 5.6e-6 else 0.0 for t in wave["time"]]
+    with pytest.raises(MeasureError, match="not asserted after en fell"):
+        measure.enable(wave, VDD)
+
+
+def test_enable_without_band_copies_fails():
+    wave = enable_wave()
+    del wave["bor_n_band_high"]
+    with pytest.raises(MeasureError, match="bor_n_band_high"):
         measure.enable(wave, VDD)
 
 
@@ -364,6 +430,31 @@ def test_stress_takes_worst_state_in_both_orders():
     assert first["lv_max_v"] == pytest.approx(1.4)
     assert second["lv_max_v"] == pytest.approx(1.4)
     assert first["lv_peak_v"] == pytest.approx(1.5)
+
+
+def test_lv_devices_follow_hierarchy():
+    cells = measure.read_cells(measure.ROOT / "tests" / "cases" / "stress_top.spice")
+    devices = measure.lv_devices(cells, "top", "xdut.", {"hi": "hi", "lo": "lo", "vss": "0"})
+    assert devices == [("xdut.xcore.xm1", ("xdut.link", "lo", "0", "0")),
+                       ("xdut.xcore.xm2", ("xdut.xcore.mid", "xdut.link", "0", "0"))]
+
+
+def test_stress_peak_is_taken_across_one_device_in_both_orders():
+    nets = {"v(a)", "v(b)", "v(c)", "0"}
+    state = {"time": [0.0], "v(a)": [1.0], "v(b)": [0.5], "v(c)": [0.0]}
+    # a and c never share a device, so their 1.6 V apart is no stress
+    transient = {"time": [0.0, 1.0], "v(a)": [1.0, 1.5], "v(b)": [0.0, 0.3], "v(c)": [0.0, -0.1]}
+    first = measure.stress({"1": state}, transient, nets, [("m1", ("a", "b", "0", "0")), ("m2", ("b", "c", "0", "0"))])
+    second = measure.stress({"1": state}, transient, nets, [("m2", ("b", "c", "0", "0")), ("m1", ("a", "b", "0", "0"))])
+    assert first["lv_peak_v"] == pytest.approx(1.5)
+    assert second["lv_peak_v"] == pytest.approx(1.5)
+    assert measure.stress({"1": state}, transient, nets)["lv_peak_v"] == pytest.approx(1.6)
+
+
+def test_stress_missing_device_net_fails():
+    state = {"time": [0.0], "v(a)": [1.0]}
+    with pytest.raises(MeasureError, match="device nets"):
+        measure.stress({"1": state}, state, {"v(a)"}, [("m1", ("a", "z", "0", "0"))])
 
 
 def test_stress_missing_net_fails():

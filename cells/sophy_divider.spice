@@ -65,9 +65,4 @@ XCB tap vss cap_cmim w=28.3u l=28.3u ; 1.21 pF keeps a 3 fC kick near 2 mV
 * Feed the string's own capacitance (7 fF a unit) from the top at n26. Without it XCT
 * must either overshoot the tap by 15% at enable or leave a 0.45 us tail after a step.
 XCM top n26 cap_cmim w=9.45u l=9.45u ; 135 fF, set for the least tap error 1 us after a VDDIO step
-
-* wiring
-Cwire_top top vss 6f ; about 60 um of Metal2 from the switch to the string and both capacitors
-Cwire_tap tap vss 6f ; about 40 um of Metal2 along the string to the capacitors, plus the bottom plate of XCT
-Cwire_n26 n26 vss 3f ; about 30 um of Metal2 from the string to the bottom plate of XCM
 .ends

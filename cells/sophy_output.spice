@@ -22,9 +22,4 @@ XMPE bor en vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand2_n1_p1
 * drive the flag
 XMNO bor_n bor vss vss sg13_lv_nmos w=2u l=0.13u ; inv_n2_p4, 2.6 ns fall into 2 pF at slow_cold
 XMPO bor_n bor vdd vdd sg13_lv_pmos w=4u l=0.5u ; 1.0 nA/um off at fast_hot against 6 nA/um at 0.13 um, while the flag is asserted; about 4 times the 2.7 ns of inv_n2_p4
-
-* add wiring loads
-Cwire_cmp cmp vss 2.5f ; wiring, about 25 um of Metal1/Metal2
-Cwire_mirn mirn vss 1.5f ; wiring, about 15 um of Metal1
-Cwire_bor bor vss 1f ; wiring, about 10 um of Metal1
 .ends

@@ -2,8 +2,10 @@
 
 PYTHON ?= python3
 CONFIGS := signoff/sophy.toml signoff/sophy_core.toml
-BENCHES := trip response power enable powerup ripple taprange stress function model
+BENCHES := trip response power enable powerup ripple taprange stress function references model
 JOBS ?= 8
+BLOCKS := sophy_comparator sophy_divider sophy_level_shifter sophy_bias sophy_output
+PORTS := vddio vdd vss vref ibias en bor_n
 SIGNOFF_VALUES ?= build/signoff/sophy/spec/values.csv
 CHARACTERISED_CARD := build/records/characterise/spec/model/typical/sophy_comparator.model
 RECORDS_CARD ?= $(CHARACTERISED_CARD)
@@ -22,17 +24,20 @@ tables-commit:
 	$(PYTHON) -m sizing.gmid --out sizing/tables --jobs $(JOBS)
 	$(PYTHON) -m sizing.delay --out sizing/tables --jobs $(JOBS)
 
-# draw the comparator core
+# draw every block, then the top cell and its abstract
 layout:
-	$(PYTHON) layout/sophy_comparator.py build/layout/sophy_comparator.gds
+	@for cell in $(BLOCKS); do $(PYTHON) layout/$$cell.py build/layout/$$cell.gds || exit 1; done
+	$(PYTHON) layout/sophy.py build/layout/sophy.gds
+	$(PYTHON) layout/lef.py build/layout/sophy.gds build/lef/sophy.lef --ports "$(PORTS)"
 
-# measure LU.b and the wide-metal spacing on the core
+# measure LU.b and the wide-metal spacing on every block and the whole IP
 rules: layout
-	$(PYTHON) layout/rules.py --check build/layout/sophy_comparator.gds
+	@for cell in $(BLOCKS) sophy; do $(PYTHON) layout/rules.py --check build/layout/$$cell.gds || exit 1; done
 
-# refresh the committed picture of the core
+# refresh the committed pictures of the core and the whole IP
 picture: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/sophy_comparator.gds -rd png=doc/sophy_comparator_layout.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/sophy.gds -rd png=doc/sophy_layout.png
 
 # compile the behavioural comparator
 model: build/model/sophy_comparator.osdi

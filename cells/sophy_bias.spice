@@ -20,8 +20,4 @@ XMDS foot en vss vss sg13_hv_nmos w=2u l=0.45u ; half of the tail switch for hal
 * Clamp nbias while disabled
 XMC nbias enb vss vss sg13_lv_nmos w=0.15u l=0.13u ; L = 0.13 um leaks least at Vgs 0 (6 nA/um, fast_hot table) and its gate draws no tunnel current worth counting
 
-* Estimate wiring
-Cwire_nbias nbias vss 2f ; about 20 um of Metal1 along the diode row
-Cwire_enb enb vss 1f ; about 10 um of Metal1 inside the cell
-
 .ends

@@ -8,7 +8,4 @@ XMN2 outb enb vss vss sg13_hv_nmos w=2u l=0.45u
 * cross-coupled loads
 XMP1 top_off outb vddio vddio sg13_hv_pmos w=0.5u l=2u ; 34 uA/um at 3.3 V, slow_cold table, and still 4.6 uA/um at 1.5 V
 XMP2 outb top_off vddio vddio sg13_hv_pmos w=0.5u l=2u
-
-* wiring
-Cwire_outb outb vss 2f ; about 20 um of Metal1 across the cell
 .ends

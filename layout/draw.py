@@ -130,3 +130,15 @@ def gates_and_nodes(l, count, sd=0.40):
     outer = half[-1][1] + 0.2
     nodes = [-outer] + [(-b - sd / 2) for a, b in reversed(half[:-1])] + [0.0] + [b + sd / 2 for a, b in half[:-1]] + [outer]
     return spans, nodes
+
+
+def nmos_dummy(s, x_in, ya, w, l, pad, ring_x):
+    """A dummy island on vss at the end of an NMOS row (s = -1 left, +1 right): drain, source and gate on one
+    Metal1 frame, joined to the substrate-tie ring at the row's middle."""
+    x_out = x_in + 0.35 + l + 0.35
+    rect(ACTIV, s * x_in, ya, s * x_out, ya + w)
+    gx, gy = gate(s * (x_in + 0.35), s * (x_in + 0.35 + l), ya, ya + w, pad)
+    column(s * (x_in + 0.15), ya, ya + w, [gy])
+    column(s * (x_out - 0.15), ya, ya + w, [gy])
+    rect(METAL1, s * (x_in + 0.02), gy - 0.13, s * (x_out - 0.02), gy + 0.13)
+    rect(METAL1, s * (x_out - 0.28), ya + w / 2 - 0.15, s * ring_x, ya + w / 2 + 0.15)

@@ -3,7 +3,7 @@
 import sys
 
 from draw import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, RING_W, THICKGATEOX, column, cut, gate,
-                  gates_and_nodes, label, m1, new_cell, rect, ring, stack, tie_ring, via1, via2, write)
+                  gates_and_nodes, label, m1, new_cell, nmos_dummy, rect, ring, stack, tie_ring, via1, via2, write)
 
 # Side A's load units as (row, position from the centre line), side B mirrored.
 # An empty slot is drawn as a dummy on vdd, and the two slots that share a drain
@@ -14,19 +14,6 @@ DIODE_SLOTS = [("upper", 0), ("upper", 1), ("upper", 3), ("lower", 1), ("lower",
 CROSS_SLOTS = [("upper", 2), ("upper", 4), ("upper", 5), ("lower", 0), ("lower", 2), ("lower", 4), ("lower", 5)]
 
 new_cell("sophy_comparator")
-
-
-def nmos_dummy(s, x_in, ya, w, l, pad, ring_x):
-    """A dummy island on vss at the end of an NMOS row (s = -1 left, +1 right): drain, source and gate on one
-    Metal1 frame, joined to the substrate-tie ring at the row's middle."""
-    x_out = x_in + 0.35 + l + 0.35
-    rect(ACTIV, s * x_in, ya, s * x_out, ya + w)
-    gx, gy = gate(s * (x_in + 0.35), s * (x_in + 0.35 + l), ya, ya + w, pad)
-    column(s * (x_in + 0.15), ya, ya + w, [gy])
-    column(s * (x_out - 0.15), ya, ya + w, [gy])
-    rect(METAL1, s * (x_in + 0.02), gy - 0.13, s * (x_out - 0.02), gy + 0.13)
-    rect(METAL1, s * (x_out - 0.28), ya + w / 2 - 0.15, s * ring_x, ya + w / 2 + 0.15)
-
 
 # floorplan, bottom up
 SUB_X, SUB_Y0 = 23.36, 0.0  # outer edge of the substrate-tie ring

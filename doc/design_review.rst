@@ -5,8 +5,10 @@ The plan was reviewed before design work by reading, with hand calculations
 from the kit's model cards. The table keeps each finding with its failing case,
 its severity, the fix, and the bench or test that now covers it. A second
 reading of the plan added row S1, and a reading of the plan for the drawn core,
-the model and the datasheet added R10 to R14. Figures named here come from the
-CI run listed in the README.
+the model and the datasheet added R10 to R14. A run of the first release as
+built added R15 to R19 and R24, and a reading of the plan for the drawn IP and
+the window monitor added R20 to R23. Figures named here come from the CI run
+listed in the README unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -160,3 +162,107 @@ CI run listed in the README.
        with ``signoff sim --at``, writes ``doc/curves.csv`` and draws the
        curves of the datasheet; the response waveform is read from the run
        folder of its named run; ``tests/test_curves.py``
+   * - R15
+     - The trip bench with 30 samples at ff, -40 C, 1.32 V and at ss, -40 C,
+       1.08 V, both with bcs passives, lost one sample each to "timestep too
+       small" at the falling flag edge on the harness node behind the 10 Ohm
+       VDDIO source, which carried only femtofarads.
+     - Risks every 30-sample row
+     - The harness gives both rails 100 pF of decoupling at the pin, the
+       chip's own decoupling near the IP, with no change to the ngspice
+       tolerances. ``make crossings`` runs the trip row with its 30 samples at
+       each of the five crossings and records the window, failures included.
+     - ``benches/harness.sp``; the trip row at the three corners (90 of 90
+       samples) and at the five crossings in ``doc/crossings.rst``
+   * - R16
+     - Enabled with VDDIO between the trips, the transistors keep bor_n
+       asserted while the model released it.
+     - Risks the model's use
+     - The model's state is held at the asserted side while en is low. A row
+       of the project's own holds the transistors' flag after enable at
+       2.91 V and 2.935 V, and the model bench prints the model's flag in the
+       same case.
+     - ``enable_band`` row at every corner; ``model.band_flag_v``;
+       ``test_enable_band_takes_the_worse_copy_in_both_orders``. The model's
+       different answer on the schematic blocks is explained in the failure
+       notes.
+   * - R17
+     - lv_peak_v read 1.40 to 1.41 V at the en edges, from nets not named.
+     - Risks the 1.32 V requirement
+     - The peak is now taken across the terminals of each sg13_lv device,
+       not across any two nets. At en rising the divider's tap steps by about
+       0.7 V within 2 ns of the top switch closing, and the gate-drain
+       capacitance of the input pair lifts outa about 60 mV above vdd while
+       the load clamps have just released and the tail current has not
+       started. The input pair's drain junctions and the gate of XMPA see it.
+       At en falling the NAND's stack node (bor_stack) undershoots ground by
+       60 to 110 mV while the NAND output is at vdd. The circuit change
+       (clamps released only after the tap has settled, and en on the upper
+       device of the NAND stack) is not made yet.
+     - ``lv_peak`` row, open in ``signoff/pending`` with its figures
+   * - R18
+     - The trip, stress and function benches were said to reach their
+       operating point only through ngspice's transient fallback.
+     - Risks every latch start
+     - The fallback is taken at slow_cold alone: by the function bench and
+       the stress bench, which start with every supply at 0 V, where every
+       node between off devices has only leakage paths, and by 3 of the 30
+       mismatch samples of the trip bench. The other runs converge by gmin
+       stepping. No bench depends on the state that the fallback leaves.
+       While en is low the load clamps hold outa and outb at vdd and the NAND
+       holds bor_n low, so the first enable finds a defined state. Each trip
+       sample is measured only when its flag starts released and gives
+       exactly one falling and one rising edge, and the function bench now
+       checks the flag from 0 s.
+     - Run logs of ``signoff run signoff/sophy.toml`` (CI run in the README);
+       ``function`` rows, first window from 0 s; all 90 trip samples measured
+   * - R19
+     - The release delay and the delay at en falling were not characterised.
+     - Gap in the datasheet
+     - The response bench also steps VDDIO from 10 mV below the rising trip
+       to 98 mV above it and prints ``release_ns``. The enable bench pulses
+       en and prints ``disable_ns``.
+     - ``response`` and ``enable`` benches at every corner;
+       ``test_response_known_release_delay``,
+       ``test_enable_known_ready_and_disable_times``
+   * - R20
+     - With only the leaf blocks listed, the top cell's wire estimates must
+       go for LVS, so every locked row would run with bare wires between the
+       blocks.
+     - Blocks the drawn IP
+     - ``signoff/sophy.toml`` lists the top cell with its layout beside the
+       leaves, so every deck that instantiates the top simulates the flat
+       extraction of the whole IP. The wire estimates left the top cell in
+       the same commit. The model bench, which instantiates the blocks,
+       gets each block's own extraction.
+     - Run folders of ``signoff sim signoff/sophy.toml trip`` (one flat
+       extracted ``sophy``, no wire estimate) and ``model`` (five extracted
+       blocks)
+   * - R21
+     - A copy of the output stage cannot give ov_n high in brown-out mode,
+       and entering window mode would glitch it.
+     - Blocks the window monitor
+     - The window monitor is not built yet.
+     - Not built yet
+   * - R22
+     - The output stage's own row as first written had no edge to time.
+     - Risks the output stage row
+     - The row keeps the block bench's stimulus, load currents switched
+       between 2 uA and 0.1 uA, and times both edges into 2 pF.
+     - ``output_delay`` row in ``signoff/sophy_core.toml``
+   * - R23
+     - A lower-arm unit drawn at half length was planned as a fault that
+       only the extraction catches, but LVS holds each merged arm to its
+       length within 1 %.
+     - Misleads the layout fault
+     - The planted layout fault is the outb route to the output stage drawn
+       with a 40 um detour, which LVS cannot see.
+     - ``outb_detour`` fault, caught by ``ip_equal_wiring``
+   * - R24
+     - With the reference absent or low, the flag releases during a
+       brown-out.
+     - Gap in the datasheet
+     - No circuit change, because the reference is the chip's. The datasheet
+       states the order in which en must follow vref and ibias, and what the
+       flag does when either is missing.
+     - ``references`` bench at every corner

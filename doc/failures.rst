@@ -189,3 +189,58 @@ Bench faults met on the way
   tripped about 15 uV early at the tap on the slowest ramps of the ramp-rate
   record. That record and its DC sweep now use gear integration with
   ``reltol=1e-6`` and ``vntol=1n``.
+
+Drawn blocks and the top cell
+-----------------------------
+
+* The first DRC runs of the divider failed M2.d, M3.d and M4.d (minimum metal
+  area 0.144 um2) at four via stacks of the MIM capacitors, whose landing pads
+  were 0.3 um squares. The pads are now 0.4 um squares, and the next DRC run
+  of the divider was clean.
+* The first DRC run of the output stage failed three rules. The pSD implant
+  ended 0.05 um past the diffusion of XMPO, against the 0.18 um that pSD.c
+  asks inside an NWell, so it now reaches 0.15 um inside the NWell edge. The
+  vss stub held 0.128 um2 of Metal2 against 0.144 um2 (M2.d), so it is now
+  0.4 by 0.6 um. A Via1 on the bor_n strap had no 0.05 um Metal1 endcap
+  (V1.c1), so it now sits on the strap between two drain columns.
+* The first LVS run of the top cell with the compact floorplan found en and
+  enb shorted. The Metal2 turn of en to the level shifter ran to the right
+  under the shifter and crossed the Metal2 drop of enb beside it. en now turns
+  1 um lower, below the end of the enb drop, and LVS matched.
+* After the top cell was listed with its layout, the planted tap clamp fault
+  no longer failed function_typical, because the patch changed only the
+  schematic while every bench simulated the extracted layout, whose clamp was
+  still routed to enb (``signoff run signoff/sophy.toml``, faults 2 of 3).
+  The patch now moves the top cell's route to en as well, LVS of the patched
+  copy matches, and the fault gives 67 wrong flag states at typical.
+
+Enable inside the hysteresis band
+---------------------------------
+
+With its state held at the asserted side while en is low, the model still
+released the flag when enabled at 2.935 V on the schematic blocks, where the
+transistors held it (``signoff sim signoff/sophy.toml model --corner
+typical``). The divider's tap overshoots by about 10 mV for about 60 ns after
+the switch closes, past the rising trip. The transistors ride it out, because
+their tail current is still starting and the flip needs a charge that a few
+millivolts of overdrive cannot move in that time. The model's state moves at
+its full rate for any overdrive above 10 uV, so it flips. On the extracted
+blocks the model holds the flag at typical and fast_hot and still releases it
+at slow_cold (``model.band_flag_v`` 1.08 V in the CI run of the README). The
+model bench prints its flag in this case, and the rows judge the
+transistors. A model whose state moves in proportion to a small overdrive
+would follow the transistors here, and is not built.
+
+Testbench and script faults met on the way
+------------------------------------------
+
+* The enable measurement first checked the healthy flag at the moment en fell
+  through ``vdd``/2, where the model's flag is already half way down, so the
+  model bench stopped. The check now takes the flag's highest level while en
+  is high.
+* The crossing record's trip stage looked for " met " in signoff's row line,
+  which reads "met:", so every crossing was recorded as failed although its
+  window lay inside the limits (first ``make crossings`` with the trip stage,
+  fast_hot_low_supply at 2.8781 to 2.9159 V). The line is now matched as
+  "met:" or "met on the schematic:", with tests for both and for a missing or
+  unmeasured row.

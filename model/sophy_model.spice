@@ -9,7 +9,8 @@ xbias en ibias nbias enb vdd vss sophy_bias
 * comparator with its output stage
 Ncmp tap vref en bor_n vdd vss sophy_cmp
 
-* wiring between blocks, as in the transistor top cell
+* estimated wiring between blocks
+* The transistor top cell takes its routes from its layout. These estimates stand for them.
 Cwire_tap tap vss 4f
 Cwire_top_off top_off vss 3f
 Cwire_en en vss 15f

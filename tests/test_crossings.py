@@ -353,6 +353,34 @@ def test_trip_config_adds_each_crossing_with_its_passives():
     assert "vddio = 3.6" in text
 
 
+def trip_run(tmp_path, monkeypatch, low, high, status):
+    out = tmp_path / "fast_cold" / "spec"
+    out.mkdir(parents=True)
+    (out / "values.csv").write_text(values_csv(low, high))
+    monkeypatch.setattr(crossings, "TRIP_FOLDER", tmp_path)
+
+    def finished(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 0, status, "")
+
+    monkeypatch.setattr(crossings.subprocess, "run", finished)
+    return crossings.run_trip("fast_cold", crossings.ROOT / "build" / "x.toml", 30, 1)
+
+
+def test_trip_outcome_inside_the_limits_passes(tmp_path, monkeypatch):
+    status = "row trip_fall, met: 2.878121 V (at least 2.842, at most 2.958) at fast_cold, 3sigma of 30 samples\n"
+    outcome = trip_run(tmp_path, monkeypatch, 2.8781, 2.9159, status)
+    assert outcome.passed, outcome.problems
+    assert (outcome.low, outcome.high) == (2.8781, 2.9159)
+
+
+def test_trip_outcome_with_a_missed_or_missing_row_fails(tmp_path, monkeypatch):
+    status = "row trip_fall, not measured: 1 of 30 runs gave no value\n"
+    outcome = trip_run(tmp_path, monkeypatch, 2.8781, 2.9159, status)
+    assert not outcome.passed and "not measured" in outcome.problems[0]
+    outcome = trip_run(tmp_path / "again", monkeypatch, 2.8781, 2.9159, "")
+    assert not outcome.passed and "no trip_fall row" in outcome.problems[0]
+
+
 def test_trip_outcome_outside_the_limits_fails(tmp_path, monkeypatch):
     out = tmp_path / "fast_cold" / "spec"
     out.mkdir(parents=True)
@@ -360,7 +388,7 @@ def test_trip_outcome_outside_the_limits_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(crossings, "TRIP_FOLDER", tmp_path)
 
     def finished(*args, **kwargs):
-        return subprocess.CompletedProcess(args, 0, "row trip_fall, met on the schematic\n", "")
+        return subprocess.CompletedProcess(args, 0, "row trip_fall, met on the schematic: 2.84 V\n", "")
 
     monkeypatch.setattr(crossings.subprocess, "run", finished)
     outcome = crossings.run_trip("fast_cold", crossings.ROOT / "build" / "x.toml", 30, 1)

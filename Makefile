@@ -63,7 +63,7 @@ curves: layout model
 	$(PYTHON) doc/curves.py --values $(SIGNOFF_VALUES)
 
 # whole monitor at the typical corner
-sim: layout model
+sim: deps layout model
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/sophy.toml $$bench --corner typical --samples 0 || exit 1; \
 	done

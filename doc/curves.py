@@ -156,13 +156,15 @@ def netlist_sources(path):
         cell = words[1].lower()
         title = lines[index - 1].strip().lower() if index else ""
         sources[cell] = "extracted" if title.startswith(f"* {cell},") and "extracted" in title else "schematic"
-    if "sophy_comparator" not in sources:
-        raise CurveError(f"{Path(path).name} holds no sophy_comparator")
+    if "sophy_comparator" not in sources and "sophy" not in sources:
+        raise CurveError(f"{Path(path).name} holds neither the top cell sophy nor sophy_comparator")
     return sources
 
 
 def source_text(sources):
     """Short words for the netlists of a run, for captions and tables."""
+    if "sophy" in sources and "sophy_comparator" not in sources:
+        return "extracted IP" if sources["sophy"] == "extracted" else "schematic top cell"
     core = sources["sophy_comparator"]
     others = {source for cell, source in sources.items() if cell != "sophy_comparator"}
     if core == "extracted" and others <= {"schematic"}:

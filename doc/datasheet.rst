@@ -108,6 +108,40 @@ Operating conditions
      - 2 pF
      -
 
+Raise ``en`` only once ``vref`` and ``ibias`` are valid, and pull it low
+before either goes away. The flag relies on both while it is enabled:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, ``en`` high
+     - typical
+     - slow_cold
+     - fast_hot
+   * - ``vref`` at 0 V, VDDIO 2.7 V
+     - released (1.2 V)
+     - released (1.08 V)
+     - released (1.32 V)
+   * - ``vref`` at 0.3 V, VDDIO 2.7 V
+     - released (1.2 V)
+     - released (1.08 V)
+     - released (1.32 V)
+   * - ``ibias`` absent, VDDIO 2.7 V
+     - asserted (17 nV)
+     - asserted (1.1 nV)
+     - asserted (2.5 uV)
+   * - ``ibias`` absent, VDDIO 3.3 V
+     - asserted (17 nV)
+     - asserted (1.1 nV)
+     - released (1.32 V)
+
+With ``vref`` low the tap lies above it, so the flag is released during a
+brown-out. With ``ibias`` absent the comparator has no tail current and the
+flag mostly stays asserted, but at fast_hot leakage alone runs the comparator
+and releases it at a healthy VDDIO. The flag is read 15 us after ``en`` rises,
+from ``signoff sim signoff/sophy.toml references --corner
+typical,slow_cold,fast_hot`` of 2026-12-25 on the extracted IP.
+
 The trip figures leave out the error of your reference. Each millivolt of
 error on ``vref`` moves both VDDIO trips by 44/9 mV (4.9 mV). Every figure
 below was measured with ``vref`` fed through 10 kOhm, ``en`` driven through
@@ -147,12 +181,10 @@ The corners of the characterisation are these:
 Electrical characteristics
 --------------------------
 
-The figures come from the CI run of 2026-12-25 (``signoff run
-signoff/sophy.toml``). In that run the comparator core is simulated from its
-extracted layout, with its devices and wiring capacitance, and the divider,
-level shifter, bias and output stage are simulated as schematics with
-estimated wire loads. Note that signoff's own table labels these rows
-"schematic", because four of the five blocks are. Minimum and maximum are
+The figures come from the run of ``make check`` of 2026-12-25 (``signoff run
+signoff/sophy.toml``). In that run every bench simulates the flat extraction
+of the whole IP, with the devices, wiring capacitance and routes of all five
+blocks and of the top cell. Minimum and maximum are
 taken over the three corners, and for the trip over the mean ± 3 sigma of 30
 mismatch samples at each corner. Typical is the typical corner, which for the
 trip is the mean of its 30 samples.
@@ -168,162 +200,255 @@ trip is the mean of its 30 samples.
      - Specification
      - Source and run
    * - Falling VDDIO trip, mean ± 3 sigma of 30 samples
-     - 2.874 V (fast_hot)
-     - 2.899 V
-     - 2.925 V (slow_cold)
+     - 2.872 V (fast_hot)
+     - 2.897 V
+     - 2.922 V (slow_cold)
      - 2.842 to 2.958 V
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - Sigma of the falling trip over mismatch, at VDDIO
-     - 6.30 mV (slow_cold)
-     - 6.35 mV
-     - 6.36 mV (fast_hot)
+     - 6.23 mV (slow_cold)
+     - 6.29 mV
+     - 6.31 mV (fast_hot)
      -
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - Hysteresis width at the comparator input
      - 11.46 mV (slow_cold)
      - 14.29 mV
      - 16.52 mV (fast_hot)
      - 8 to 20 mV (stretch 12 to 16 mV, missed at slow_cold and fast_hot)
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - Hysteresis at VDDIO (width times 44/9)
      - 56.0 mV
-     - 69.9 mV
+     - 69.8 mV
      - 80.8 mV
      -
      - from the row above
    * - Mismatch sigma of the hysteresis midpoint, 30 samples
      -
-     - 1.01 mV
+     - 1.10 mV
      -
      - 2.0 mV or less (stretch 1.5 mV, met)
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - Response into 2 pF, VDDIO step to 98 mV below the falling trip (20 mV at the comparator input)
-     - 81.2 ns (slow_cold)
-     - 92.2 ns
-     - 97.8 ns (fast_hot)
+     - 75.2 ns (slow_cold)
+     - 86.3 ns
+     - 91.2 ns (fast_hot)
      - 300 ns or less
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
+   * - Release into 2 pF, VDDIO step to 98 mV above the rising trip
+     - 80.2 ns (slow_cold)
+     - 95.5 ns
+     - 108.7 ns (fast_hot)
+     -
+     - extracted IP, CI 2026-12-25
    * - Total power at VDDIO 3.3 V and ``vdd`` 1.2 V, divider and bias current included
      -
      - 10.5 uW
      -
      - 20 uW or less
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - Power-down current from VDDIO, ``vdd`` and ``ibias`` at 125 C
      -
      -
-     - 18.2 nA (fast_hot)
+     - 18.8 nA (fast_hot)
      -
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - ``bor_n`` correct after ``en`` rises, VDDIO healthy
-     - 75.0 ns (fast_hot)
-     - 91.4 ns
-     - 96.7 ns (slow_cold)
+     - 69.4 ns (fast_hot)
+     - 86.7 ns
+     - 93.1 ns (slow_cold)
      - 2 us or less
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
+   * - ``bor_n`` asserted after ``en`` falls, VDDIO healthy
+     - 1.6 ns (fast_hot)
+     - 2.4 ns
+     - 4.0 ns (slow_cold)
+     -
+     - extracted IP, CI 2026-12-25
    * - ``bor_n`` after ``en`` rises with VDDIO at 2.7 V
-     - 0.03 uV
-     - 0.09 uV
-     - 2.4 uV (fast_hot)
+     - 0.75 uV (slow_cold)
+     - 0.94 uV
+     - 3.3 uV (fast_hot)
      - 0.1 V or less
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
+   * - ``bor_n`` after ``en`` rises with VDDIO at 2.91 V and 2.935 V, between the trips
+     - 0.77 uV (slow_cold)
+     - 0.94 uV
+     - 3.3 uV (fast_hot)
+     - 0.1 V or less (own row)
+     - extracted IP, CI 2026-12-25
    * - ``bor_n`` while ``en`` is low
-     - 0.36 uV
-     - 0.36 uV
-     - 2.4 uV (fast_hot)
+     - 0.21 uV
+     - 0.22 uV
+     - 2.7 uV (fast_hot)
      - 0.1 V or less
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - ``bor_n`` before its release on a VDDIO ramp from 0 to 3.6 V in 5 us and in 200 us
      - 0.001 uV
-     - 0.02 uV
-     - 2.0 uV (fast_hot)
+     - 0.017 uV
+     - 2.5 uV (fast_hot)
      - 0.1 V or less
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - ``bor_n`` edges on a down-up ramp with 20 mV peak-to-peak ripple at 50 kHz and 1 MHz
      - 2
      - 2
      - 2
      - 2
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - Time ``bor_n`` is wrong while the tap sweeps 0 to 0.75 V and back
      - 0 us
      - 0 us
      - 0 us
      - 0 us
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
    * - Highest voltage across any sg13_lv gate or junction, settled states including power-down
      - 1.32 V
      - 1.32 V
      - 1.32 V
      - 1.32 V or less
-     - extracted core, CI 2026-12-25
+     - extracted IP, CI 2026-12-25
+   * - Highest voltage across one sg13_lv device during the ``en`` edges
+     - 1.154 V (slow_cold)
+     - 1.318 V
+     - 1.385 V (fast_hot)
+     - 1.32 V or less (own row, not met at fast_hot)
+     - extracted IP, CI 2026-12-25
    * - Wrong flag states over the mission profile (power-up, dip to 2.7 V, enable cycle, power-down)
      - 0
      - 0
      - 0
      - 0
-     - extracted core, CI 2026-12-25
-   * - Comparator core area, bounding box
+     - extracted IP, CI 2026-12-25
+   * - Whole IP area, bounding box
      -
-     - 1217 um2
+     - 13974 um2
      -
      -
      - drawn layout, CI 2026-12-25
 
-The mismatch sigma of the midpoint is taken at the tap, where 1.01 mV is
-4.9 mV at VDDIO, so most of the 6.35 mV trip sigma comes from the comparator.
+The mismatch sigma of the midpoint is taken at the tap, where 1.10 mV is
+5.4 mV at VDDIO, so most of the 6.29 mV trip sigma comes from the comparator.
 The stretch width of 12 to 16 mV is missed at slow_cold (11.46 mV) and at fast_hot (16.52 mV). The
 width grows with temperature and with supply, and its spread over the corners
 (16.52/11.46 = 1.44) is wider than the ratio of that window (16/12). The
 binding window of 8 to 20 mV is met with at least 3.4 mV to spare.
 
 At the typical corner the divider draws 2.04 uA from VDDIO and the core
-2.14 uA from ``vdd``, besides the 1 uA bias input. At fast_hot, where VDDIO is
+2.15 uA from ``vdd``, besides the 1 uA bias input. At fast_hot, where VDDIO is
 3.6 V and ``vdd`` 1.32 V, the same testbench prints 13.3 uW, which is not
 judged.
 
-The comparator core was also checked on its own in the CI run of 2026-12-25
-of ``signoff/sophy_core.toml``, from its extracted layout:
+The settled states keep every sg13_lv device within the 1.32 V of the
+specification, but the ``en`` edges do not at fast_hot. When ``en`` rises, the
+divider's switch closes and the tap steps by about 0.7 V within 2 ns, and the
+gate-drain capacitance of the input pair lifts ``outa`` about 60 mV above
+``vdd`` for a few nanoseconds, before the tail current has started. The input
+pair's drain junctions and the gate of the output mirror see 1.385 V. When
+``en`` falls, the stack node of the output NAND undershoots ground while its
+output is at ``vdd``. This is an open item of the design.
+
+Each drawn block, and the whole IP, was also checked on its own in the run
+of 2026-12-25 of ``signoff run signoff/sophy_core.toml``. Every cell passes
+the kit's DRC (density and antenna rules not run) and LVS, and the whole IP's
+LEF abstract passes signoff's LEF check. Each row below is the worst of the
+three corners on the cell's extraction:
 
 .. list-table::
    :header-rows: 1
 
-   * - Check
+   * - Cell
+     - Check
      - Result
      - Limit
-   * - Hysteresis width of the core alone, loaded by the output stage
+   * - sophy_divider
+     - Tap error against 9/44 of the pin voltage, 100 ns to 2 us after a 98 mV VDDIO step from 3.0 V
+     - 0.90 mV (slow_cold)
+     - 2 mV or less
+   * - sophy_level_shifter
+     - Both ``top_off`` edges within 0.1 V of their final level, at VDDIO 3.6 V and 1.8 V
+     - 21.7 ns (fast_hot)
+     - 500 ns or less
+   * - sophy_bias
+     - ``nbias`` within 1 % of its final level after ``en`` rises
+     - 60.1 ns (fast_hot)
+     - 500 ns or less
+   * - sophy_comparator
+     - Hysteresis width of the core alone, loaded by the output stage
      - 11.46 to 16.52 mV over the corners
      - 8 to 20 mV
-   * - Tail mirror Vds at a 0.59 V common mode, slow_cold
-     - 0.267 V
-     - 0.15 V or more
-   * - Tail current change for a 100 mV rise of the common mode, slow_cold
-     - 4.6 %
-     - 10 % or less
-   * - Difference of the extracted wiring capacitance of ``outa`` and ``outb``
+   * - sophy_comparator
+     - Tail mirror Vds at a 0.59 V common mode, and the tail current change for 100 mV more, slow_cold
+     - 0.267 V and 4.6 %
+     - 0.15 V or more, 10 % or less
+   * - sophy_comparator
+     - Difference of the extracted wiring capacitance of ``outa`` and ``outb``
      - 0.23 %
      - 2 % or less
-   * - Kit DRC
-     - no violation (density and antenna rules not run)
-     -
-   * - LVS
-     - 43 devices and 8 ports match
-     -
+   * - sophy_output
+     - Both ``bor_n`` edges into 2 pF after the load currents switch between 2 uA and 0.1 uA
+     - 24.7 ns (fast_hot)
+     - 50 ns or less
+   * - sophy
+     - Difference of the wiring capacitance of ``outa`` and ``outb``, routes to the output stage included
+     - 0.22 % (34.5 and 34.6 fF)
+     - 2 % or less
+   * - sophy
+     - Wrong flag states over the mission profile
+     - 0 at every corner
+     - 0
 
 Area
 ----
 
-The drawn comparator core measures 46.92 x 25.94 um (1217 um2) over its
-bounding box, substrate-tie ring included. It contains the PMOS loads in one
-NWell with its well-tie ring, the common-centroid input pair, the tail mirror
-with its power-down switch, and dummies at every row end. The divider, level
-shifter, bias and output stage are not drawn yet, so the area of the whole IP
-is not known.
+The whole IP measures 148.77 x 93.93 um (13974 um2) over its bounding box, and
+its pins lie on that edge. The divider takes half of it: one row of 46 rppd
+bars of 0.5 x 72 um, whose nine lower-arm units sit in the middle so both arms
+share a centroid, with the three MIM capacitors in a column beside the row.
+The bias, the comparator core and the output stage are stacked on one centre
+line beside the divider, and the level shifter sits at the divider's switch
+end in an NWell of its own on VDDIO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - sophy_divider
+     - 80.50 x 87.76 um
+     - 7065 um2
+   * - sophy_comparator
+     - 46.92 x 25.94 um
+     - 1217 um2
+   * - sophy_bias
+     - 29.32 x 8.15 um
+     - 239 um2
+   * - sophy_output
+     - 19.12 x 7.30 um
+     - 140 um2
+   * - sophy_level_shifter
+     - 10.20 x 8.70 um
+     - 89 um2
+   * - sophy (whole IP)
+     - 148.77 x 93.93 um
+     - 13974 um2
+
+``make layout`` writes the GDS of every cell to ``build/layout`` and the LEF
+abstract of the whole IP to ``build/lef/sophy.lef`` (outline, each pin on its
+own metal, and an obstruction over the outline on every metal that the IP
+uses). The pins ``vddio`` (Metal2) and ``en`` (Metal3) leave at the top and
+bottom of the left side, ``ibias`` (Metal3) and ``vss`` (Metal2) at the
+bottom, and ``vref``, ``vdd`` and ``bor_n`` (Metal2) on the right.
+
+.. figure:: sophy_layout.png
+   :alt: Layout of the whole IP
+
+   Whole IP, from ``make picture``.
 
 .. figure:: sophy_comparator_layout.png
    :alt: Layout of the comparator core
 
-   Drawn comparator core, from ``make picture``.
+   Comparator core, from ``make picture``.
 
 Power-down
 ----------
@@ -335,11 +460,10 @@ mirror saturates instead of passing 1 uA, and an hv switch under the tail
 mirror opens the comparator. ``bor_n`` is asserted through the NAND with
 ``en``.
 
-The power-down current, summed over VDDIO, ``vdd`` and ``ibias``, is 18.2 nA
+The power-down current, summed over VDDIO, ``vdd`` and ``ibias``, is 18.8 nA
 at 125 C (fast_hot: ff, ``vdd`` 1.32 V, VDDIO 3.6 V) in the CI run of
-2026-12-25, from the extracted core with the other blocks as schematics. The
-same testbench prints 0.27 nA at the typical corner. It was not run at
-slow_cold.
+2026-12-25, from the extracted IP. The same testbench prints 0.25 nA at the
+typical corner. It was not run at slow_cold.
 
 Timing
 ------
@@ -355,10 +479,12 @@ Enable, with VDDIO above the rising trip and with VDDIO at 2.7 V::
     (2.7 V)
 
 ``t_en`` is measured from ``en`` at ``vdd``/2 to the last rising edge of
-``bor_n``, and is 75 to 97 ns over the corners against the 2 us
-specification. With VDDIO at 2.7 V the flag stays asserted. When ``en``
-falls, ``bor_n`` is pulled low through the NAND and the output inverter. That
-delay is not characterised.
+``bor_n``, and is 69 to 93 ns over the corners against the 2 us
+specification. With VDDIO at 2.7 V the flag stays asserted, and so it does
+with VDDIO between the trips (2.91 V and 2.935 V), because the IP comes out
+of power-down with the flag asserted and releases it only above the rising
+trip. When ``en`` falls, ``bor_n`` is pulled low through the NAND and the
+output inverter within 1.6 to 4.0 ns.
 
 Brown-out, with ``vdd`` present and ``en`` high::
 
@@ -371,11 +497,11 @@ Brown-out, with ``vdd`` present and ``en`` high::
                          |<--->|                       |<--->|
                           t_resp                        t_rel
 
-``V_F`` is the falling trip (2.874 to 2.925 V over the corners and
+``V_F`` is the falling trip (2.872 to 2.922 V over the corners and
 mismatch). ``V_R`` lies above it by the hysteresis at VDDIO (56 to 81 mV).
-``t_resp`` is the response row, 81 to 98 ns for a step to 98 mV below
-``V_F``. The response to a smaller or slower excursion, and the release
-delay ``t_rel`` after VDDIO passes ``V_R``, are not characterised here. On a
+``t_resp`` is the response row, 75 to 91 ns for a step to 98 mV below
+``V_F``, and ``t_rel`` is 80 to 109 ns for a step to 98 mV above ``V_R``.
+The response to a smaller or slower excursion is not characterised here. On a
 rising VDDIO ramp from 0 V the flag stays asserted, without a glitch, until
 ``V_R``. A ramp through both trips that carries 20 mV
 peak-to-peak ripple at 50 kHz or 1 MHz gives one edge at each trip.
@@ -388,7 +514,7 @@ Curves
 
    Falling VDDIO trip at each corner, mean and 3 sigma band of 30 mismatch
    samples, against the 2.842 and 2.958 V limits. CI run of 2026-12-25,
-   extracted core with the other blocks as schematics.
+   extracted IP.
 
 The two hysteresis curves and the response waveform come from ``make
 curves``, run on 2026-12-25, which calls ``signoff sim signoff/sophy.toml
@@ -401,8 +527,7 @@ typical rppd, MIM and HBT corners, and devices without mismatch. The temperature
 ``vdd`` at 1.2 V, and the supply sweep holds 27 C. ``vref`` is 0.6 V and the
 bias mirror runs from ``vdd``. VDDIO follows the trip testbench's own ramp
 (3.10 to 2.75 to 3.10 V, at 0.5 mV/us through both trips), so the corner's
-VDDIO level of 3.3 V is not used. The comparator core is its extracted
-layout and the other blocks are schematics. ``make curves`` writes the points
+VDDIO level of 3.3 V is not used. The whole IP is its extracted layout. ``make curves`` writes the points
 to ``doc/curves.csv`` and redraws the pictures. It reads the trip bands from
 ``build/signoff/sophy/spec/values.csv``, which the last whole ``signoff run``
 left, and fails when that file is missing. Set ``SIGNOFF_VALUES`` to draw them
@@ -412,8 +537,7 @@ from another run.
    :alt: Hysteresis width against temperature
 
    Hysteresis width at the comparator input against temperature, tt,
-   ``vdd`` 1.2 V. ``make curves`` of 2026-12-25, extracted core with the other
-   blocks as schematics.
+   ``vdd`` 1.2 V. ``make curves`` of 2026-12-25, extracted IP.
 
 From -40 to 125 C the width at tt rises from 12.3 to 16.3 mV and the falling
 trip falls from 2.903 to 2.894 V. Note that the 125 C point lies above the
@@ -423,8 +547,7 @@ trip falls from 2.903 to 2.894 V. Note that the 125 C point lies above the
    :alt: Hysteresis width against supply
 
    Hysteresis width at the comparator input against ``vdd``, tt, 27 C.
-   ``make curves`` of 2026-12-25, extracted core with the other blocks as
-   schematics.
+   ``make curves`` of 2026-12-25, extracted IP.
 
 From 1.08 to 1.32 V the width rises from 13.2 to 15.2 mV and the falling trip
 falls from 2.901 to 2.896 V.
@@ -433,16 +556,16 @@ falls from 2.901 to 2.896 V.
    :alt: VDDIO step and bor_n
 
    VDDIO step and ``bor_n`` at the typical corner. ``make curves`` of
-   2026-12-25, response testbench, extracted core with the other blocks as
-   schematics.
+   2026-12-25, response testbench, extracted IP.
 
-The response testbench first finds the falling trip on a slow ramp, then
-starts again released, settles 10 mV above the trip and steps to 98 mV below
-it in 10 ns. It leaves the waveform of the timed step in its run folder as
+The response testbench first finds both trips on slow ramps, then starts
+again released, settles 10 mV above the falling trip and steps to 98 mV below
+it in 10 ns. It then settles 10 mV below the rising trip and steps to 98 mV
+above it. It leaves the waveform of both steps in its run folder as
 ``response.txt`` (time, VDDIO and ``bor_n``), here
-``build/curves/response/spec/response/typical/response.txt``. The delay is
-timed from the middle of the step to ``bor_n`` at ``vdd``/2, and reads 92 ns,
-the same as in the CI run.
+``build/curves/response/spec/response/typical/response.txt``, and the picture
+shows the falling one. The delay is timed from the middle of the step to
+``bor_n`` at ``vdd``/2, and reads 86 ns, the same as in the CI run.
 
 Behavioural model
 -----------------
@@ -468,12 +591,12 @@ stay transistors, so your deck must include the kit's models and
 ``cells/sophy_bias.spice``. The comparator and output stage are one
 instance of the model card ``sophy_cmp``, which your deck defines::
 
-    .model sophy_cmp sophy_comparator_va vfall=-7.26m vrise=7.23m delay=97.6n
+    .model sophy_cmp sophy_comparator_va vfall=-7.26m vrise=7.21m delay=92.1n
     xmon vddio vdd vss vref ibias en bor_n sophy_model
 
 The model bench (``signoff sim signoff/sophy.toml model``) fits a card at
 each corner and leaves it in its run folder as ``sophy_comparator.model``.
-The fitted cards of its runs of 2026-12-25 on the extracted core are these:
+The fitted cards of its runs of 2026-12-25 on the extracted blocks are these:
 
 .. list-table::
    :header-rows: 1
@@ -490,14 +613,23 @@ The fitted cards of its runs of 2026-12-25 on the extracted core are these:
      - -8.38 mV
    * - ``vrise``
      - tap minus ``vref`` at the rising trip
-     - 7.23 mV
-     - 5.81 mV
+     - 7.21 mV
+     - 5.83 mV
      - 8.32 mV
    * - ``delay``
      - from a step 20 mV past the falling trip to ``bor_n`` at ``vdd``/2
-     - 97.6 ns
-     - 85.1 ns
-     - 103.1 ns
+     - 92.1 ns
+     - 79.7 ns
+     - 96.7 ns
+
+The model holds its state at the asserted side while ``en`` is low, so it
+comes out of power-down with the flag asserted, as the transistors do. Note
+that it follows the transistors less well when ``en`` rises with VDDIO
+between the trips: the tap overshoots by a few millivolts for tens of
+nanoseconds after the divider's switch closes, which the transistors ride out
+and the model can follow past the rising trip. In the model bench's run of
+this case (``band_flag_v``) the model kept the flag asserted at typical and
+fast_hot and released it at slow_cold.
 
 The model draws no supply current and drives ``bor_n`` through 10 Ohm, so
 take power and edge shapes from the transistor figures. Its delay does not
@@ -510,7 +642,7 @@ Model agreement
 ---------------
 
 The model bench first characterises the extracted comparator core with its
-output stage at the corner. It reads both trips on a slow ramp 1 us before
+extracted output stage and bias at the corner. It reads both trips on a slow ramp 1 us before
 each flag edge and the delay on a step 20 mV past the falling trip, runs the
 model on the same ramp and step, and moves the card by the model's own error
 once. Then it runs the trip testbench's whole-monitor ramp twice, once on
@@ -526,34 +658,38 @@ stage, and compares the falling trips at the tap, read 1 us before the edge.
      - fast_hot
      - Limit
    * - Falling trip, model against transistors
-     - 0.0075 mV
-     - 0.0024 mV
-     - 0.0062 mV
+     - 0.013 mV
+     - 0.006 mV
+     - 0.008 mV
      - 1.0 mV or less
    * - Width of the model on the whole-monitor ramp
-     - 14.31 mV
-     - 11.45 mV
-     - 16.50 mV
+     - 14.30 mV
+     - 11.50 mV
+     - 16.51 mV
      - 8 to 20 mV (own row)
    * - Delay, model against transistors, on the step
-     - 0.062 ns
-     - 0.026 ns
-     - 0.058 ns
+     - 0.024 ns
+     - 0.049 ns
+     - 0.052 ns
      - not judged
 
-These figures come from ``signoff sim signoff/sophy.toml model --samples 0``
-at each corner on 2026-12-25, with the extracted core. Mismatch is not
+These figures come from the model bench in the run of ``make check`` of
+2026-12-25. Its transistor runs use the extracted blocks, joined by the
+schematic top cell without the routes between the blocks, because a deck that
+instantiates the blocks gets each block's own extraction. Mismatch is not
 simulated in the model bench.
 
 Records
 -------
 
 The records below are too long for CI and run on the behavioural model at
-the typical corner, with the card that the model bench fitted to the extracted
-core (vfall -7.26 mV, vrise 7.23 mV, delay 97.6 ns). The divider, level
-shifter and bias stay transistors. ``make records`` ran them on 2026-12-25, in
-128 runs with no failure, and each page in ``doc/records`` gives its
-testbench, the card and every point. They are model figures.
+the typical corner. ``make records`` ran them on 2026-12-25, before the
+divider, level shifter, bias and output stage were drawn, with the card that
+the model bench had fitted to the extracted core (vfall -7.26 mV, vrise
+7.23 mV, delay 97.6 ns) and the other blocks as schematics, in 128 runs with
+no failure. They were not run again on the drawn blocks. Each page in
+``doc/records`` gives its testbench, the card and every point. They are model
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -577,10 +713,10 @@ testbench, the card and every point. They are model figures.
    * - Brown-out sequence of 4 ms (dips, sags, recoveries and an enable cycle)
      - 7540 checks of the flag state, none wrong.
 
-When ``en`` rises while VDDIO lies between the trips, the model releases the
-flag, because the tap overshoots at enable by a few millivolts and passes the
-rising trip. Either state is correct between the trips, so the sequence does
-not count these checks. That case was not run on the transistors.
+In that run the model still released the flag when ``en`` rose with VDDIO
+between the trips, so the sequence did not count those checks. The
+transistors keep the flag asserted in that case at every corner (the row on
+the enable testbench above), and the model now starts asserted.
 
 Logic
 -----

@@ -140,6 +140,15 @@ def test_netlist_sources_tell_extracted_from_schematic(tmp_path):
     assert curves.source_text(sources) == "schematic"
 
 
+def test_netlist_sources_tell_the_extracted_top_cell(tmp_path):
+    flat = "* The cells of bench trip\n* sophy, extracted by Magic\n.subckt sophy vddio vdd vss\n.ends\n"
+    sources = curves.netlist_sources(write(tmp_path / "cells.spice", flat))
+    assert sources == {"sophy": "extracted"}
+    assert curves.source_text(sources) == "extracted IP"
+    sources = curves.netlist_sources(write(tmp_path / "cells.spice", flat.replace(", extracted by Magic", "")))
+    assert curves.source_text(sources) == "schematic top cell"
+
+
 def test_netlist_sources_need_the_comparator(tmp_path):
     with pytest.raises(CurveError):
         curves.netlist_sources(write(tmp_path / "cells.spice", "* sophy_divider\n.subckt sophy_divider a b\n"))

@@ -396,28 +396,6 @@ def read_cells(path):
     return cells
 
 
-def lv_nets(cells, cell, prefix="", names=None):
-    """Hierarchical names of every net that an sg13_lv device of the cell touches."""
-    ports, lines = cells[cell]
-    names = names or {port: port for port in ports}
-    found = set()
-    for line in lines:
-        words = [word for word in line.split() if "=" not in word]
-        if not words[0].startswith("x"):
-            continue
-        model = words[-1]
-        nets = [names.get(net, prefix + net) for net in words[1:-1]]
-        if model.startswith("sg13_lv_"):
-            found.update(nets)
-        elif model in cells:
-            child_ports = cells[model][0]
-            if len(child_ports) != len(nets):
-                raise MeasureError(f"{words[0]} has {len(nets)} nets for {len(child_ports)} ports of {model}")
-            mapping = dict(zip(child_ports, nets))
-            found |= lv_nets(cells, model, f"{prefix}{words[0]}.", mapping)
-    return found
-
-
 def lv_devices(cells, cell, prefix="", names=None):
     """Terminal nets of every sg13_lv device of the cell, in hierarchical names."""
     ports, lines = cells[cell]
@@ -432,8 +410,16 @@ def lv_devices(cells, cell, prefix="", names=None):
         if model.startswith("sg13_lv_"):
             found.append((prefix + words[0], tuple(nets)))
         elif model in cells:
-            found += lv_devices(cells, model, f"{prefix}{words[0]}.", dict(zip(cells[model][0], nets)))
+            child_ports = cells[model][0]
+            if len(child_ports) != len(nets):
+                raise MeasureError(f"{words[0]} has {len(nets)} nets for {len(child_ports)} ports of {model}")
+            found += lv_devices(cells, model, f"{prefix}{words[0]}.", dict(zip(child_ports, nets)))
     return found
+
+
+def lv_nets(cells, cell, prefix="", names=None):
+    """Hierarchical names of every net that an sg13_lv device of the cell touches."""
+    return {net for _, terminals in lv_devices(cells, cell, prefix, names) for net in terminals}
 
 
 def stress(states, transient, nets, devices=()):

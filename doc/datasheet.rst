@@ -181,7 +181,7 @@ The corners of the characterisation are these:
 Electrical characteristics
 --------------------------
 
-The figures come from the run of ``make check`` of 2026-12-25 (``signoff run
+The figures come from the CI run of 2026-12-25 (``signoff run
 signoff/sophy.toml``). In that run every bench simulates the flat extraction
 of the whole IP, with the devices, wiring capacitance and routes of all five
 blocks and of the top cell. Minimum and maximum are
@@ -347,8 +347,8 @@ pair's drain junctions and the gate of the output mirror see 1.385 V. When
 ``en`` falls, the stack node of the output NAND undershoots ground while its
 output is at ``vdd``. This is an open item of the design.
 
-Each drawn block, and the whole IP, was also checked on its own in the run
-of 2026-12-25 of ``signoff run signoff/sophy_core.toml``. Every cell passes
+Each drawn block, and the whole IP, was also checked on its own in the CI run
+of 2026-12-25 (``signoff run signoff/sophy_core.toml``). Every cell passes
 the kit's DRC (density and antenna rules not run) and LVS, and the whole IP's
 LEF abstract passes signoff's LEF check. Each row below is the worst of the
 three corners on the cell's extraction:
@@ -673,8 +673,7 @@ stage, and compares the falling trips at the tap, read 1 us before the edge.
      - 0.052 ns
      - not judged
 
-These figures come from the model bench in the run of ``make check`` of
-2026-12-25. Its transistor runs use the extracted blocks, joined by the
+These figures come from the model bench in the CI run of 2026-12-25. Its transistor runs use the extracted blocks, joined by the
 schematic top cell without the routes between the blocks, because a deck that
 instantiates the blocks gets each block's own extraction. Mismatch is not
 simulated in the model bench.

@@ -21,7 +21,7 @@ SOPHY watches the 3.3 V I/O rail (VDDIO) of a power-management chip on IHP SG13G
 
 ## Results
 
-Every figure below comes from the run of `make check` of 2026-12-25 on 8 cores, which ran `signoff run signoff/sophy.toml` and `signoff run signoff/sophy_core.toml`. All five blocks and the top cell are drawn, and every bench that instantiates the top cell simulates the flat extraction of the whole IP (devices, wiring capacitance and the routes between the blocks), so signoff labels these rows "met" rather than "met on the schematic". The typical corner is tt, 1.2 V, 27 C, VDDIO 3.3 V.
+Every figure below comes from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty `HOME`), which ran `signoff run signoff/sophy.toml` and `signoff run signoff/sophy_core.toml`. `signoff/sophy.toml` ended SIGNOFF OPEN, because the row on the peak during the en edges is not met and stands in `signoff/pending`, and `signoff/sophy_core.toml` ended SIGNOFF PASS. All five blocks and the top cell are drawn, and every bench that instantiates the top cell simulates the flat extraction of the whole IP (devices, wiring capacitance and the routes between the blocks), so signoff labels these rows "met" rather than "met on the schematic". The typical corner is tt, 1.2 V, 27 C, VDDIO 3.3 V.
 
 | Row | Limit | Typical | Worst of three corners | Source |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ Other targets are used while designing:
 
 `signoff sim signoff/sophy.toml references --corner typical,slow_cold,fast_hot` runs the testbench that shows the flag with the reference or the bias missing. No row judges it, so `signoff run` leaves it out, and the datasheet gives its figures.
 
-`.ci/run` installs the system packages it uses and passes with an empty `HOME`. @CI_TIME@ The longest single bench run is the stress bench, which took 3 to 3.5 min at each corner on the extracted IP in that run.
+`.ci/run` installs the system packages it uses and passes with an empty `HOME`. That CI run took 8 min 24 s of wall time on 8 cores, and 361 pytest tests passed. The longest single bench run is the stress bench, which took 3 to 3.5 min at each corner on the extracted IP in a run of `make check` on 8 cores.
 
 Four planted faults in `tests/faults/`, in six fault entries, are applied by signoff's fault check to a copy of the project and must each fail a check that passes without it:
 

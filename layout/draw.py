@@ -142,3 +142,30 @@ def nmos_dummy(s, x_in, ya, w, l, pad, ring_x):
     column(s * (x_out - 0.15), ya, ya + w, [gy])
     rect(METAL1, s * (x_in + 0.02), gy - 0.13, s * (x_out - 0.02), gy + 0.13)
     rect(METAL1, s * (x_out - 0.28), ya + w / 2 - 0.15, s * ring_x, ya + w / 2 + 0.15)
+
+
+def mirror_row(l, count, y0, w, pad, gate_y, foot_y, drain_reach, drain_y=None, ring_x=None):
+    """A row of NMOS mirror units of length l centred on x = 0, with a dummy at each end.
+
+    Gates reach a Metal2 track at gate_y through Via1, and sources a Metal2 foot track at
+    foot_y. Drains run on Metal1 to drain_reach, with Via1 to a track at drain_y where one
+    is given. Returns the contact columns' x positions.
+    """
+    spans, nodes = gates_and_nodes(l, count)
+    rect(ACTIV, nodes[0] - 0.15, y0, nodes[-1] + 0.15, y0 + w)
+    for x0, x1 in spans:
+        gx, gy = gate(x0, x1, y0, y0 + w, pad)
+        ends = sorted([(gy, 0.13), (gate_y, 0.145)])
+        m1(gx, ends[0][0] - ends[0][1], ends[1][0] + ends[1][1])
+        via1(gx, gate_y)
+    for i, x in enumerate(nodes):
+        if i % 2 == 0:
+            column(x, y0, y0 + w, [foot_y - 0.145])
+            via1(x, foot_y)
+        else:
+            column(x, y0, y0 + w, [drain_reach])
+            if drain_y is not None:
+                via1(x, drain_y)
+    for s in (-1, 1):
+        nmos_dummy(s, nodes[-1] + 0.15 + 0.21, y0, w, l, pad, ring_x)
+    return nodes

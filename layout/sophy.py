@@ -72,6 +72,22 @@ def path(layer, points, width=WIRE):
         wire(layer, xa, ya, xb, yb, width)
 
 
+def to_output(net, x, start):
+    """A Metal3 riser at x from start up to the output stage's port, and Metal2 across to it."""
+    _, ox, oy = pin("sophy_output", net)
+    wire(METAL3, x, start, x, oy)
+    via(METAL2, x, oy)
+    wire(METAL2, x, oy, ox, oy)
+
+
+def to_shifter(net, x, drop):
+    """The level shifter's port on Metal2 down to drop below the block and across to the riser at x."""
+    _, sx, sy = pin("sophy_level_shifter", net)
+    turn = edge("sophy_level_shifter", "bottom") - drop
+    path(METAL2, [(sx, sy), (sx, turn), (x, turn)])
+    via(METAL2, x, turn)
+
+
 # place the blocks: divider, then bias, core and output stacked beside it on one centre line
 GAP = 1.0
 CHANNEL = 6.0  # between divider and core, for the shielded tap and the en and enb risers to the output stage
@@ -129,10 +145,7 @@ wire(METAL3, ex, ey, cx, edge("sophy_comparator", "bottom") + 1.0)
 via(METAL3, ex, below_core + 0.2)
 wire(METAL4, riser_en, below_core + 0.2, ex, below_core + 0.2)
 via(METAL3, riser_en, below_core + 0.2)
-_, ox, oy = pin("sophy_output", "en")
-wire(METAL3, riser_en, en_y, riser_en, oy)
-via(METAL2, riser_en, oy)
-wire(METAL2, riser_en, oy, ox, oy)
+to_output("en", riser_en, en_y)
 via(METAL2, riser_en, en_y)
 wire(METAL2, left_en, en_y, riser_en, en_y)
 via(METAL2, left_en, en_y)
@@ -141,10 +154,7 @@ label("en", METAL3, left_en, bottom + 0.2)
 
 # en to the level shifter
 # Its Metal2 turn passes under the end of the enb stub beside it.
-_, sx, sy = pin("sophy_level_shifter", "en")
-turn = edge("sophy_level_shifter", "bottom") - 2.0
-path(METAL2, [(sx, sy), (sx, turn), (left_en, turn)])
-via(METAL2, left_en, turn)
+to_shifter("en", left_en, 2.0)
 
 # enb from the bias, down under the bias and along under the divider
 _, bx, by = pin("sophy_bias", "enb")
@@ -158,17 +168,11 @@ via(METAL2, left_enb, enb_y)
 wire(METAL3, left_enb, enb_y, left_enb, pin("sophy_divider", "enb")[2])
 
 # enb to the output stage
-_, ox, oy = pin("sophy_output", "enb")
 via(METAL2, riser_enb, enb_y)
-wire(METAL3, riser_enb, enb_y, riser_enb, oy)
-via(METAL2, riser_enb, oy)
-wire(METAL2, riser_enb, oy, ox, oy)
+to_output("enb", riser_enb, enb_y)
 
 # enb to the level shifter and to the divider's clamp
-_, sx, sy = pin("sophy_level_shifter", "enb")
-turn = edge("sophy_level_shifter", "bottom") - 1.0
-path(METAL2, [(sx, sy), (sx, turn), (left_enb, turn)])
-via(METAL2, left_enb, turn)
+to_shifter("enb", left_enb, 1.0)
 _, dx, dy = pin("sophy_divider", "enb")
 wire(METAL3, left_enb, dy, dx, dy)
 

@@ -2,8 +2,8 @@
 """SOPHY bias and enable layout"""
 import sys
 
-from draw import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, column, cut, frame, gate,
-                  gates_and_nodes, label, m1, new_cell, nmos_dummy, rect, stack, tie_frame, via1, via2, write)
+from draw import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, THICKGATEOX, column, cut, frame, label,
+                  mirror_row, new_cell, rect, stack, tie_frame, via1, via2, write)
 
 new_cell("sophy_bias")
 
@@ -58,21 +58,7 @@ label("en", METAL3, 0, EDGE_Y1 - 0.2)
 rect(METAL2, INV_X - 0.9, EN_Y - 0.15, CHAIN_X + 1.155, EN_Y + 0.15)
 
 # diode row XMD1..4 (1/4) with a dummy at each end
-spans, nodes = gates_and_nodes(DIODE_L, 4)
-rect(ACTIV, nodes[0] - 0.15, DIODE_Y0, nodes[-1] + 0.15, DIODE_Y0 + DIODE_W)
-for x0, x1 in spans:
-    gx, gy = gate(x0, x1, DIODE_Y0, DIODE_Y0 + DIODE_W, 1)
-    m1(gx, gy - 0.13, NBIAS_Y + 0.145)
-    via1(gx, NBIAS_Y)
-for i, x in enumerate(nodes):
-    if i % 2 == 0:       # foot
-        column(x, DIODE_Y0, DIODE_Y0 + DIODE_W, [FOOT_Y - 0.145])
-        via1(x, FOOT_Y)
-    else:                # nbias
-        column(x, DIODE_Y0, DIODE_Y0 + DIODE_W, [NBIAS_Y + 0.145])
-        via1(x, NBIAS_Y)
-for s in (-1, 1):
-    nmos_dummy(s, nodes[-1] + 0.15 + 0.21, DIODE_Y0, DIODE_W, DIODE_L, 1, SUB_X - 0.03)
+nodes = mirror_row(DIODE_L, 4, DIODE_Y0, DIODE_W, 1, NBIAS_Y, FOOT_Y, NBIAS_Y + 0.145, NBIAS_Y, SUB_X - 0.03)
 rect(METAL2, nodes[0] - 0.13, FOOT_Y - 0.15, nodes[-1] + 0.13, FOOT_Y + 0.15)
 label("foot", METAL2, 6.0, FOOT_Y)
 rect(METAL2, NBIAS_STUB_X - 0.15, NBIAS_Y - 0.15, nodes[-1] + 0.13, NBIAS_Y + 0.15)

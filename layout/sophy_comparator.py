@@ -3,7 +3,8 @@
 import sys
 
 from draw import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, RING_W, THICKGATEOX, column, cut, gate,
-                  gates_and_nodes, label, m1, new_cell, nmos_dummy, rect, ring, stack, tie_ring, via1, via2, write)
+                  gates_and_nodes, label, m1, mirror_row, new_cell, nmos_dummy, rect, ring, stack, tie_ring, via1, via2,
+                  write)
 
 # Side A's load units as (row, position from the centre line), side B mirrored.
 # An empty slot is drawn as a dummy on vdd, and the two slots that share a drain
@@ -61,20 +62,8 @@ stack(0, SW_Y0 - 0.36)   # en, clear of the foot strap above
 column(0, SW_Y0, SW_Y0 + SW_W, [TAIL_Y0 + 0.5])  # foot, up to the tail row's middle node
 
 # tail mirror row XMT1..8 (1/4)
-spans, nodes = gates_and_nodes(TAIL_L, 8)
-rect(ACTIV, nodes[0] - 0.15, TAIL_Y0, nodes[-1] + 0.15, TAIL_Y0 + TAIL_W)
-for x0, x1 in spans:
-    gx, gy = gate(x0, x1, TAIL_Y0, TAIL_Y0 + TAIL_W, -1)
-    m1(gx, NBIAS_Y - 0.145, gy + 0.13)
-    via1(gx, NBIAS_Y)
-for i, x in enumerate(nodes):
-    if i % 2 == 0:       # foot
-        column(x, TAIL_Y0, TAIL_Y0 + TAIL_W, [FOOT_Y - 0.145])
-        via1(x, FOOT_Y)
-    else:                # tail
-        column(x, TAIL_Y0, TAIL_Y0 + TAIL_W, [TAILBAR_Y + 0.15])
+nodes = mirror_row(TAIL_L, 8, TAIL_Y0, TAIL_W, -1, NBIAS_Y, FOOT_Y, TAILBAR_Y + 0.15, ring_x=SUB_X - 0.03)
 for s in (-1, 1):
-    nmos_dummy(s, nodes[-1] + 0.15 + 0.21, TAIL_Y0, TAIL_W, TAIL_L, -1, SUB_X - 0.03)
     rect(METAL1, s * 4.27, TAILBAR_Y - 0.15, s * 13.33, TAILBAR_Y + 0.15)
 rect(METAL2, -nodes[-1] - 0.13, FOOT_Y - 0.15, nodes[-1] + 0.13, FOOT_Y + 0.15)
 rect(METAL2, -22.0, NBIAS_Y - 0.15, 22.0, NBIAS_Y + 0.15)

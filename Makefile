@@ -2,10 +2,11 @@
 
 PYTHON ?= python3
 CONFIGS := signoff/sophy.toml signoff/sophy_core.toml
-BENCHES := trip response power enable powerup ripple taprange stress function references model
+BENCHES := trip response power enable powerup ripple taprange stress function references ov_trip ov_response \
+	ov_taprange window_trip modes window_function model
 JOBS ?= 8
-BLOCKS := sophy_comparator sophy_divider sophy_level_shifter sophy_bias sophy_output
-PORTS := vddio vdd vss vref ibias en bor_n
+BLOCKS := sophy_comparator sophy_divider sophy_level_shifter sophy_bias sophy_output sophy_ov_output
+PORTS := vddio vdd vss vref ibias en ov_en bor_n ov_n
 SIGNOFF_VALUES ?= build/signoff/sophy/spec/values.csv
 CHARACTERISED_CARD := build/records/characterise/spec/model/typical/sophy_comparator.model
 RECORDS_CARD ?= $(CHARACTERISED_CARD)

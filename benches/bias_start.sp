@@ -12,9 +12,14 @@ Vsense_ibias mirror_out ibias 0
 Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
 Ren en_src en 1k
 
-* bias into the drawn core, both inputs at 0.6 V
-xbias en ibias nbias enb vdd 0 sophy_bias
+* window mode from the start, so both cores start with en
+Vov_en ov_en_src 0 {vdd}
+Rov_en ov_en_src ov_en 1k
+
+* bias into both cores, every input at 0.6 V
+xbias en ov_en ibias nbias enb ov_on ov_off vdd 0 sophy_bias
 xcmp inp inn nbias en outa outb vdd 0 sophy_comparator
+xov_cmp inn inp nbias ov_on ov_outa ov_outb vdd 0 sophy_comparator
 Vcommon common 0 0.6
 Rinp common inp 10k
 Rinn common inn 10k
@@ -30,6 +35,14 @@ XLenb_tap 0 enb 0 0 sg13_hv_nmos w=0.5u l=4u
 XLenb_mirror 0 enb 0 0 sg13_lv_nmos w=0.15u l=0.13u
 XLenb_cmp 0 enb 0 0 sg13_lv_nmos w=0.15u l=0.13u
 Cwire_enb enb 0 15f
+
+* gates of the overvoltage output stage on ov_on and ov_off, and their routes
+XLov_on_nand_n 0 ov_on 0 0 sg13_lv_nmos w=2u l=0.13u
+XLov_on_nand_p vdd ov_on vdd vdd sg13_lv_pmos w=2u l=0.13u
+XLov_on_clamp vdd ov_on vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+Cwire_ov_on ov_on 0 15f
+XLov_off_clamp 0 ov_off 0 0 sg13_lv_nmos w=0.15u l=0.13u
+Cwire_ov_off ov_off 0 15f
 
 .control
 save v(vdd) v(en) v(nbias) i(vsense_ibias)

@@ -11,10 +11,11 @@ Vvddio_band_high vddio_band_high 0 2.935
 Vvdd vdd_src 0 {vdd}
 Vvref vref_src 0 0.6
 Ven en_src 0 pwl(0 0 5u 0 5.005u {vdd} 8u {vdd} 8.005u 0)
-xh vddio_ok vdd_src vref_src en_src bor_n harness
-xlow vddio_low vdd_src vref_src en_src bor_n_low harness
-xband_low vddio_band_low vdd_src vref_src en_src bor_n_band_low harness
-xband_high vddio_band_high vdd_src vref_src en_src bor_n_band_high harness
+* brown-out mode, ov_en low
+xh vddio_ok vdd_src vref_src en_src 0 bor_n ov_n harness
+xlow vddio_low vdd_src vref_src en_src 0 bor_n_low ov_n_low harness
+xband_low vddio_band_low vdd_src vref_src en_src 0 bor_n_band_low ov_n_band_low harness
+xband_high vddio_band_high vdd_src vref_src en_src 0 bor_n_band_high ov_n_band_high harness
 
 .control
 set wr_vecnames

@@ -7,7 +7,8 @@ Vvdd vdd_src 0 pwl(0 0 2u {vdd})
 Vvddio vddio_src 0 pwl(0 0 5u 0 25u {vddio} 40u {vddio} 50u 2.7 60u 2.7 70u {vddio} 100u {vddio} 120u 0 130u 0)
 Ven en_src 0 pwl(0 0 30u 0 30.005u {vdd} 80u {vdd} 80.005u 0 90u 0 90.005u {vdd})
 Vvref vref_src 0 0.6
-xh vddio_src vdd_src vref_src en_src bor_n harness
+* brown-out mode, ov_en low
+xh vddio_src vdd_src vref_src en_src 0 bor_n ov_n harness
 
 .control
 set wr_vecnames

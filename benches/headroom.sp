@@ -10,7 +10,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 xmirror mirror_out vdd_src bench_ibias
 Vsense_ibias mirror_out ibias 0
-xbias en ibias nbias enb vdd 0 sophy_bias
+xbias en 0 ibias nbias enb ov_on ov_off vdd 0 sophy_bias
 xcmp inp inn nbias en outa outb core_vdd 0 sophy_comparator
 xout outa outb en enb bor_n vdd 0 sophy_output
 Cload bor_n 0 2p

@@ -19,6 +19,10 @@ RELEASE_AT_OR_ABOVE_V = 0.6251
 # lowest allowed falling trip, below which a rising ramp must keep the flag asserted
 LOWEST_TRIP_V = 2.842
 
+# fixed answers of the overvoltage tap range sweep (3.554 x 23/132, and 3.415 x 23/132 less the widest width)
+OV_ASSERT_AT_OR_ABOVE_V = 0.6193
+OV_RELEASE_AT_OR_BELOW_V = 0.5750
+
 
 class MeasureError(Exception):
     pass
@@ -131,7 +135,7 @@ def trip(wave, vdd, vref=0.6):
     time, flag, tap = wave["time"], wave["bor_n"], wave["tap"]
     fall, rise = one_edge_each(time, flag, vdd / 2)
     if rise < fall:
-        raise MeasureError("the flag rose before it fell: the ramp did not start above the rising trip")
+        raise MeasureError("the flag rose before it fell: the ramp did not start with the flag released")
     tap_fall = at(time, tap, fall - READ_BEFORE_S)
     tap_rise = at(time, tap, rise - READ_BEFORE_S)
     return {
@@ -139,6 +143,21 @@ def trip(wave, vdd, vref=0.6):
         "width_mv": 1e3 * (tap_rise - tap_fall),
         "midpoint_mv": 1e3 * ((tap_rise + tap_fall) / 2 - vref),
         "kick_mv": max(kick(time, tap, fall), kick(time, tap, rise)),
+    }
+
+
+def ov_trip(wave, vdd, vref=0.6):
+    """Rising overvoltage trip at VDDIO, and width, midpoint and kick at the overvoltage tap.
+
+    The ramp goes up first, so ov_n falls at the rising trip and rises at the falling one.
+    """
+    figures = trip({"time": wave["time"], "bor_n": wave["ov_n"], "tap": wave["ov_tap"], "vddio": wave["vddio"]},
+                   vdd, vref)
+    return {
+        "rise_v": figures["fall_v"],
+        "width_mv": -figures["width_mv"],
+        "midpoint_mv": figures["midpoint_mv"],
+        "kick_mv": figures["kick_mv"],
     }
 
 
@@ -159,15 +178,17 @@ def kick(time, tap, edge, fit_span=2e-6, look_before=1e-6, look_after=2e-6):
     return 1e3 * worst
 
 
-def step_edge(wave, vdd, direction, after=None):
-    """Delay from the middle of the steepest VDDIO step in one direction to the flag's edge the same way, in s.
+def step_edge(wave, vdd, direction, after=None, flag="bor_n", follows=True):
+    """Delay from the middle of the steepest VDDIO step in one direction to the flag's edge, in s.
 
-    A falling step must find the flag released and a rising one asserted. The step is
-    sought after the time given, and no flag edge back may follow before the next step.
+    The brown-out flag follows VDDIO and the overvoltage flag (follows False) moves against it.
+    The flag must start on the side it leaves. The step is sought after the time given, and no
+    flag edge back may follow before the next step.
     """
-    time, vddio, flag = wave["time"], wave["vddio"], wave["bor_n"]
+    time, vddio, flag = wave["time"], wave["vddio"], wave[flag]
     sign = -1 if direction == "fall" else 1
     name = "falling" if direction == "fall" else "rising"
+    edge = direction if follows else ("rise" if direction == "fall" else "fall")
     first = 1 if after is None else next((k for k in range(1, len(time)) if time[k - 1] >= after), len(time))
     rates = [(k - 1, sign * (vddio[k] - vddio[k - 1]) / (time[k] - time[k - 1])) for k in range(first, len(time))]
     if not rates:
@@ -182,36 +203,40 @@ def step_edge(wave, vdd, direction, after=None):
         raise MeasureError(f"the {name} VDDIO step has no middle crossing")
     step = min(middle, key=lambda moment: abs(moment - time[steepest]))
     level = at(time, flag, step)
-    if direction == "fall" and level < 0.9 * vdd:
-        raise MeasureError("the flag was not released before the falling step, so no edge is timed")
-    if direction == "rise" and level > 0.1 * vdd:
-        raise MeasureError("the flag was not asserted before the rising step, so no edge is timed")
-    edges = [moment for moment in crossings(time, flag, vdd / 2, direction) if moment > step]
+    if edge == "fall" and level < 0.9 * vdd:
+        raise MeasureError(f"the flag was not released before the {name} step, so no edge is timed")
+    if edge == "rise" and level > 0.1 * vdd:
+        raise MeasureError(f"the flag was not asserted before the {name} step, so no edge is timed")
+    edges = [moment for moment in crossings(time, flag, vdd / 2, edge) if moment > step]
     if not edges:
         raise MeasureError(f"the flag did not follow the {name} step")
-    back = "rise" if direction == "fall" else "fall"
+    back = "rise" if edge == "fall" else "fall"
     if any(moment > edges[0] for moment in crossings(time, flag, vdd / 2, back)):
         raise MeasureError(f"the flag moved back after the {name} step")
     return step, edges[0] - step
 
 
-def response(wave, vdd):
+def response(wave, vdd, flag="bor_n", asserting="fall"):
     """Delays from the middle of each VDDIO step to the flag's edge, in ns.
 
-    The falling step asserts the flag and gives delay_ns. A rising step after it, where
-    the bench has one, releases the flag and gives release_ns.
+    The step that asserts the flag (falling for the brown-out flag, rising for the
+    overvoltage one) gives delay_ns. A step back after it, where the bench has one,
+    releases the flag and gives release_ns.
     """
     time, vddio = wave["time"], wave["vddio"]
-    rising = [k for k in range(1, len(time)) if (vddio[k] - vddio[k - 1]) / (time[k] - time[k - 1]) > 1e3]
-    if not rising:
-        step, delay = step_edge(wave, vdd, "fall")
+    releasing = "rise" if asserting == "fall" else "fall"
+    follows = asserting == "fall"
+    sign = 1 if releasing == "rise" else -1
+    back = [k for k in range(1, len(time)) if sign * (vddio[k] - vddio[k - 1]) / (time[k] - time[k - 1]) > 1e3]
+    if not back:
+        step, delay = step_edge(wave, vdd, asserting, flag=flag, follows=follows)
         return {"delay_ns": 1e9 * delay}
-    split = time[rising[-1] - 1] - 100e-9
-    falling = {name: [value for moment, value in zip(time, values) if moment <= split] for name, values in wave.items()}
-    step, delay = step_edge(falling, vdd, "fall")
+    split = time[back[-1] - 1] - 100e-9
+    first = {name: [value for moment, value in zip(time, values) if moment <= split] for name, values in wave.items()}
+    step, delay = step_edge(first, vdd, asserting, flag=flag, follows=follows)
     if step >= split:
-        raise MeasureError("the rising VDDIO step comes before the falling one")
-    _, release = step_edge(wave, vdd, "rise", after=split)
+        raise MeasureError("the releasing VDDIO step comes before the asserting one")
+    _, release = step_edge(wave, vdd, releasing, after=split, flag=flag, follows=follows)
     return {"delay_ns": 1e9 * delay, "release_ns": 1e9 * release}
 
 
@@ -234,20 +259,31 @@ def ripple(waves, vdd):
     return figures
 
 
-def taprange(wave, vdd):
-    """Time the flag is wrong where its answer is fixed, in us."""
-    time, tap, flag = wave["time"], wave["tap"], wave["bor_n"]
+def taprange(wave, vdd, tap="tap", flag="bor_n", below=(ASSERT_AT_OR_BELOW_V, "low"),
+             above=(RELEASE_AT_OR_ABOVE_V, "high")):
+    """Time the flag is wrong where its answer is fixed, in us.
+
+    The flag's answer is fixed at and below one tap level and at and above another.
+    """
+    time, tap, flag = wave["time"], wave[tap], wave[flag]
+    (low_level, low_answer), (high_level, high_answer) = below, above
     wrong = 0.0
     for index in range(1, len(time)):
         middle_tap = (tap[index] + tap[index - 1]) / 2
-        middle_flag = (flag[index] + flag[index - 1]) / 2
-        if middle_tap <= ASSERT_AT_OR_BELOW_V and middle_flag >= vdd / 2:
+        high_flag = (flag[index] + flag[index - 1]) / 2 >= vdd / 2
+        if middle_tap <= low_level and high_flag != (low_answer == "high"):
             wrong += time[index] - time[index - 1]
-        elif middle_tap >= RELEASE_AT_OR_ABOVE_V and middle_flag <= vdd / 2:
+        elif middle_tap >= high_level and high_flag != (high_answer == "high"):
             wrong += time[index] - time[index - 1]
-    if max(tap) < RELEASE_AT_OR_ABOVE_V or min(tap) > ASSERT_AT_OR_BELOW_V:
+    if max(tap) < high_level or min(tap) > low_level:
         raise MeasureError("the tap sweep did not reach both fixed regions")
     return {"wrong_us": 1e6 * wrong}
+
+
+def ov_taprange(wave, vdd):
+    """Time ov_n is wrong where its answer is fixed, in us."""
+    return taprange(wave, vdd, tap="ov_tap", flag="ov_n", below=(OV_RELEASE_AT_OR_BELOW_V, "high"),
+                    above=(OV_ASSERT_AT_OR_ABOVE_V, "low"))
 
 
 def enable(wave, vdd, band=("bor_n_band_low", "bor_n_band_high")):
@@ -297,7 +333,7 @@ def powerup(wave, vdd):
 
 
 def read_schedule(path):
-    """Windows of fixed flag answers: lines 'expect START STOP low|high'."""
+    """Windows of fixed flag answers: lines 'expect [FLAG] START STOP low|high', bor_n where no flag is named."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path.name} is missing")
@@ -306,15 +342,17 @@ def read_schedule(path):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 4 or fields[0] != "expect" or fields[3] not in ("low", "high"):
+        if len(fields) == 4:
+            fields.insert(1, "bor_n")
+        if len(fields) != 5 or fields[0] != "expect" or fields[4] not in ("low", "high"):
             raise MeasureError(f"unparsed schedule line: {line!r}")
         try:
-            start, stop = float(fields[1]), float(fields[2])
+            start, stop = float(fields[2]), float(fields[3])
         except ValueError:
             raise MeasureError(f"unparsed schedule line: {line!r}") from None
         if stop <= start:
             raise MeasureError(f"empty schedule window: {line!r}")
-        windows.append((start, stop, fields[3]))
+        windows.append((start, stop, fields[4], fields[1]))
     if not windows:
         raise MeasureError(f"{path.name} holds no windows")
     return windows
@@ -322,10 +360,13 @@ def read_schedule(path):
 
 def function(wave, vdd, windows, step=0.5e-6):
     """Wrong flag states, checked every half microsecond inside each fixed window."""
-    time, flag = wave["time"], wave["bor_n"]
+    time = wave["time"]
     errors = 0
     checks = 0
-    for start, stop, expected in windows:
+    for start, stop, expected, name in windows:
+        if name not in wave:
+            raise MeasureError(f"the schedule names {name}, which the bench did not write")
+        flag = wave[name]
         count = int(math.floor((stop - start) / step + 1e-6))
         for index in range(count + 1):
             level = at(time, flag, min(start + index * step, stop))
@@ -333,6 +374,59 @@ def function(wave, vdd, windows, step=0.5e-6):
             errors += wrong
             checks += 1
     return {"errors": errors, "checks": checks}
+
+
+def single_edge(time, values, threshold, direction, name):
+    found = crossings(time, values, threshold, direction)
+    if len(found) != 1:
+        raise MeasureError(f"expected one {direction} of {name}, got {len(found)}")
+    return found[0]
+
+
+def drop(values):
+    """Largest fall of a signal below its highest earlier value."""
+    highest, largest = values[0], 0.0
+    for value in values:
+        highest = max(highest, value)
+        largest = max(largest, highest - value)
+    return largest
+
+
+def modes(wave, vdd):
+    """Flag glitches at mode changes, and ov_n edges when enabled during an overvoltage.
+
+    Copy a holds en high at 3.3 V while ov_en pulses, copy b holds ov_en high at 3.3 V while
+    en rises, and copy c holds ov_en high during an overvoltage while en rises, then drops ov_en.
+    """
+    time, half = wave["time"], vdd / 2
+    window_on = single_edge(time, wave["ov_en_a"], half, "rise", "ov_en_a")
+    window_off = single_edge(time, wave["ov_en_a"], half, "fall", "ov_en_a")
+    enabled = single_edge(time, wave["en_b"], half, "rise", "en_b")
+    released = single_edge(time, wave["ov_en_c"], half, "fall", "ov_en_c")
+    if not window_on < window_off or not enabled < released:
+        raise MeasureError("the mode edges come in the wrong order")
+    if at(time, wave["bor_n_a"], window_on) < 0.9 * vdd:
+        raise MeasureError("bor_n_a was not released before ov_en rose")
+    end = time[-1]
+
+    # flags that must hold still
+    dips = {
+        "bor_n_a": vdd - min(window(time, wave["bor_n_a"], window_on - READ_BEFORE_S, end)),
+        "ov_n_a": vdd - min(wave["ov_n_a"]),
+        "ov_n_b": vdd - min(wave["ov_n_b"]),
+        "ov_n_c": vdd - min(window(time, wave["ov_n_c"], 0, enabled)),
+        "bor_n_b": max(window(time, wave["bor_n_b"], 0, enabled)),
+    }
+
+    # bor_n_b releases once: its largest drop below an earlier level after the release edge
+    rises = [moment for moment in crossings(time, wave["bor_n_b"], half, "rise") if moment > enabled]
+    dips["bor_n_b_after"] = drop(window(time, wave["bor_n_b"], rises[0], end)) if rises else vdd
+
+    # ov_n_c asserts once while enabled, and is high again after ov_en falls
+    edges = sum(1 for direction in ("rise", "fall") for moment in crossings(time, wave["ov_n_c"], half, direction)
+                if enabled < moment < released)
+    dips["ov_n_c_after"] = vdd - wave["ov_n_c"][-1]
+    return {"glitch_v": max(dips.values()), "ov_edges": edges, **{f"dip_{name}_v": dip for name, dip in dips.items()}}
 
 
 # operating points of the stress states
@@ -487,6 +581,22 @@ def run(bench):
     vdd = supply()
     if bench == "trip":
         return trip(read_wave(here / "trip.txt", ["tap", "vddio", "bor_n"]), vdd)
+    if bench == "ov_trip":
+        return ov_trip(read_wave(here / "ov_trip.txt", ["ov_tap", "vddio", "ov_n"]), vdd)
+    if bench == "window_trip":
+        wave = read_wave(here / "window_trip.txt", ["tap", "vddio", "bor_n", "window_tap", "window_bor_n"])
+        alone = trip(wave, vdd)
+        window = trip({"time": wave["time"], "tap": wave["window_tap"], "vddio": wave["vddio"],
+                       "bor_n": wave["window_bor_n"]}, vdd)
+        return {"fall_v": alone["fall_v"], "window_fall_v": window["fall_v"],
+                "shift_mv": 1e3 * abs(window["fall_v"] - alone["fall_v"])}
+    if bench == "ov_response":
+        return response(read_wave(here / "ov_response.txt", ["vddio", "ov_n"]), vdd, flag="ov_n", asserting="rise")
+    if bench == "ov_taprange":
+        return ov_taprange(read_wave(here / "ov_taprange.txt", ["ov_tap", "ov_n"]), vdd)
+    if bench == "modes":
+        columns = ["en_b", "ov_en_a", "ov_en_c", "bor_n_a", "ov_n_a", "bor_n_b", "ov_n_b", "ov_n_c"]
+        return modes(read_wave(here / "modes.txt", columns), vdd)
     if bench == "response":
         return response(read_wave(here / "response.txt", ["vddio", "bor_n"]), vdd)
     if bench == "ripple":
@@ -510,10 +620,13 @@ def run(bench):
     if bench == "function":
         wave = read_wave(here / "function.txt", ["bor_n"])
         return function(wave, vdd, read_schedule(here / "schedule.txt"))
+    if bench == "window_function":
+        wave = read_wave(here / "window_function.txt", ["vddio", "en", "ov_en", "bor_n", "ov_n"])
+        return function(wave, vdd, read_schedule(here / "schedule.txt"))
     if bench == "stress":
         ports = {
             "vddio": "xh.vddio", "vdd": "xh.vdd", "vss": "0", "vref": "xh.vref",
-            "ibias": "xh.ibias", "en": "xh.en", "bor_n": "bor_n",
+            "ibias": "xh.ibias", "en": "xh.en", "ov_en": "xh.ov_en", "bor_n": "bor_n", "ov_n": "ov_n",
         }
         # The deck as run holds the top cell that was simulated, schematic or extracted.
         nets, devices = stress_nets(here / "run.sp", "xh.xdut.", ports)

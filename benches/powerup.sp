@@ -8,8 +8,9 @@ Vvddio_slow vddio_slow 0 pwl(0 0 1u 0 201u 3.6)
 Vvdd vdd_src 0 {vdd}
 Vvref vref_src 0 0.6
 Ven en_src 0 {vdd}
-xfast vddio_fast vdd_src vref_src en_src bor_n_fast harness
-xslow vddio_slow vdd_src vref_src en_src bor_n_slow harness
+* brown-out mode, ov_en low
+xfast vddio_fast vdd_src vref_src en_src 0 bor_n_fast ov_n_fast harness
+xslow vddio_slow vdd_src vref_src en_src 0 bor_n_slow ov_n_slow harness
 
 .control
 set wr_vecnames

@@ -10,10 +10,11 @@ Vvref vref_src 0 0.6
 Vvref_zero vref_zero 0 0
 Vvref_half vref_half 0 0.3
 Ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
-xvref_zero vddio_low vdd_src vref_zero en_src flag_vref_zero harness
-xvref_half vddio_low vdd_src vref_half en_src flag_vref_half harness
-xbias_low vddio_low vdd_src vref_src en_src flag_bias_low harness ibias_ref=0
-xbias_ok vddio_ok vdd_src vref_src en_src flag_bias_ok harness ibias_ref=0
+* brown-out mode, ov_en low
+xvref_zero vddio_low vdd_src vref_zero en_src 0 flag_vref_zero ov_flag_vref_zero harness
+xvref_half vddio_low vdd_src vref_half en_src 0 flag_vref_half ov_flag_vref_half harness
+xbias_low vddio_low vdd_src vref_src en_src 0 flag_bias_low ov_flag_bias_low harness ibias_ref=0
+xbias_ok vddio_ok vdd_src vref_src en_src 0 flag_bias_ok ov_flag_bias_ok harness ibias_ref=0
 
 .control
 save v(flag_vref_zero) v(flag_vref_half) v(flag_bias_low) v(flag_bias_ok)

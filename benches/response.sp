@@ -20,7 +20,8 @@ Vvddio vddio_src 0 pwl(
 Vvdd vdd_src 0 {vdd}
 Vvref vref_src 0 0.6
 Ven en_src 0 {vdd}
-xh vddio_src vdd_src vref_src en_src bor_n harness
+* brown-out mode, ov_en low
+xh vddio_src vdd_src vref_src en_src 0 bor_n ov_n harness
 
 .control
 set wr_vecnames

@@ -9,8 +9,9 @@ Vripple_1m vddio_1m ramp sin(0 10m 1meg)
 Vvdd vdd_src 0 {vdd}
 Vvref vref_src 0 0.6
 Ven en_src 0 {vdd}
-xslow vddio_50k vdd_src vref_src en_src bor_n_50k harness
-xfast vddio_1m vdd_src vref_src en_src bor_n_1m harness
+* brown-out mode, ov_en low
+xslow vddio_50k vdd_src vref_src en_src 0 bor_n_50k ov_n_50k harness
+xfast vddio_1m vdd_src vref_src en_src 0 bor_n_1m ov_n_1m harness
 
 .control
 set wr_vecnames

@@ -14,7 +14,7 @@ Rlow low_src io_low 10
 Ven en_src 0 pwl(0 0 1u 0 1.005u {vdd} 3u {vdd} 3.005u 0)
 Ren en_src en 1k
 xmirror mirror_out vdd_src bench_ibias
-xbias en mirror_out nbias enb vdd 0 sophy_bias
+xbias en 0 mirror_out nbias enb ov_on ov_off vdd 0 sophy_bias
 
 * other gates on en and enb in the monitor: core tail switch and clamps,
 * output NAND, divider tap clamp, output clamps, and 150 um of route each

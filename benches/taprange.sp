@@ -11,7 +11,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 xmirror mirror_out vdd_src bench_ibias
 Vsense_ibias mirror_out ibias 0
-xbias en ibias nbias enb vdd 0 sophy_bias
+xbias en 0 ibias nbias enb ov_on ov_off vdd 0 sophy_bias
 xcmp tap vref nbias en outa outb vdd 0 sophy_comparator
 xout outa outb en enb bor_n vdd 0 sophy_output
 Cload bor_n 0 2p
@@ -25,7 +25,7 @@ XR4 s3 s4 0 rppd w=0.5u l=72u b=0
 XR5 s4 s5 0 rppd w=0.5u l=72u b=0
 XR6 s5 s6 0 rppd w=0.5u l=72u b=0
 XR7 s6 tap 0 rppd w=0.5u l=72u b=0
-XCt drive tap cap_cmim w=14.6u l=14.6u
+XCt drive tap cap_cmim w=14.8u l=14.8u
 XCb tap 0 cap_cmim w=28.3u l=28.3u
 
 .control

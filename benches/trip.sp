@@ -7,7 +7,8 @@ Vvddio vddio_src 0 pwl(0 3.10 10u 2.99 350u 2.82 360u 2.75 370u 2.86 750u 3.05 7
 Vvdd vdd_src 0 {vdd}
 Vvref vref_src 0 0.6
 Ven en_src 0 {vdd}
-xh vddio_src vdd_src vref_src en_src bor_n harness
+* brown-out mode, ov_en low
+xh vddio_src vdd_src vref_src en_src 0 bor_n ov_n harness
 
 .control
 set wr_vecnames

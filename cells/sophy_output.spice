@@ -14,8 +14,10 @@ XMCM mirn enb vss vss sg13_lv_nmos w=0.15u l=0.13u ; 6 nA/um at Vgs 0 and L = 0.
 XMCC cmp enb vss vss sg13_lv_nmos w=0.15u l=0.13u ; as XMCM
 
 * gate cmp with en
-XMNC bor cmp bor_stack vss sg13_lv_nmos w=1u l=0.13u ; nand2_n1_p1, 0.54 ns into 50 fF at slow_cold
-XMNE bor_stack en vss vss sg13_lv_nmos w=1u l=0.13u ; nand2_n1_p1
+* en drives the device next to bor. With cmp low the stack node then rests a threshold below vdd,
+* and a falling en cannot pull it below vss while bor is at vdd.
+XMNE bor en bor_stack vss sg13_lv_nmos w=1u l=0.13u ; nand2_n1_p1, 0.54 ns into 50 fF at slow_cold
+XMNC bor_stack cmp vss vss sg13_lv_nmos w=1u l=0.13u ; nand2_n1_p1
 XMPC bor cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand2_n1_p1
 XMPE bor en vdd vdd sg13_lv_pmos w=1u l=0.13u ; nand2_n1_p1
 

@@ -36,9 +36,11 @@ SWEEPS = {
 SWEEP_FIGURES = ("fall_v", "width_mv", "midpoint_mv")
 CORNERS = ("slow_cold", "typical", "fast_hot")
 
-# limits of the specification, drawn on the curves
+# limits of the specification and of the window monitor's own row, drawn on the curves
 TRIP_LIMITS_V = (2.842, 2.958)
 TRIP_TARGET_V = 2.90
+OV_LIMITS_V = (3.415, 3.554)
+OV_TARGET_V = 3.484
 WIDTH_LIMITS_MV = (8.0, 20.0)
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
@@ -200,27 +202,27 @@ def read_values(path):
     return rows
 
 
-def trip_bands(rows, corners=CORNERS):
-    """The 3 sigma band of the falling trip at each corner, from the two trip_fall values of each."""
+def trip_bands(rows, corners=CORNERS, name="trip_fall"):
+    """The 3 sigma band of a trip row at each corner, from the two values of each."""
     found = {}
     for row in rows:
-        if row["row"] != "trip_fall":
+        if row["row"] != name:
             continue
         corner, _, statistic = row["where"].partition(",")
         match = SAMPLES.match(statistic.strip())
         if not match:
-            raise CurveError(f"trip_fall at {row['where']!r} is not a 3 sigma band")
+            raise CurveError(f"{name} at {row['where']!r} is not a 3 sigma band")
         if row["unit"] != "V":
-            raise CurveError(f"trip_fall at {corner} is in {row['unit']!r}, not V")
+            raise CurveError(f"{name} at {corner} is in {row['unit']!r}, not V")
         found.setdefault(corner.strip(), []).append((row["value"], int(match.group(1))))
     bands = {}
     for corner in corners:
         values = found.get(corner, [])
         if len(values) != 2:
-            raise CurveError(f"trip_fall has {len(values)} values at {corner}, expected the two ends of its band")
+            raise CurveError(f"{name} has {len(values)} values at {corner}, expected the two ends of its band")
         (first, samples), (second, other) = values
         if samples != other:
-            raise CurveError(f"trip_fall at {corner} mixes {samples} and {other} samples")
+            raise CurveError(f"{name} at {corner} mixes {samples} and {other} samples")
         bands[corner] = Band(corner, min(first, second), max(first, second), samples)
     return bands
 
@@ -335,30 +337,54 @@ def plot_sweep(path, points, sweep, footer):
     save(shape, path, footer)
 
 
-def plot_trip(path, bands, conditions, footer):
-    shape, (axis,) = figure()
+def plot_bands(axis, bands, limits, target, colour):
     corners = list(bands)
     x = list(range(len(corners)))
     means = [bands[corner].mean for corner in corners]
     spans = [bands[corner].high - bands[corner].mean for corner in corners]
-    axis.errorbar(x, means, yerr=spans, fmt="o", capsize=8, color="tab:blue")
+    axis.errorbar(x, means, yerr=spans, fmt="o", capsize=8, color=colour)
     for index, corner in enumerate(corners):
         band = bands[corner]
         axis.annotate(f"{band.high:.3f}", (index, band.high), textcoords="offset points", xytext=(12, -3), fontsize=8)
         axis.annotate(f"{band.low:.3f}", (index, band.low), textcoords="offset points", xytext=(12, -3), fontsize=8)
-    for limit in TRIP_LIMITS_V:
+    for limit in limits:
         axis.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
-    axis.axhline(TRIP_TARGET_V, color="0.5", linestyle=":", linewidth=1)
+    axis.axhline(target, color="0.5", linestyle=":", linewidth=1)
+    axis.set_xlim(-0.5, len(corners) - 0.5)
+    axis.set_ylim(limits[0] - 0.01, limits[1] + 0.01)
+    return x
+
+
+def plot_trip(path, bands, ov_bands, conditions, footer):
+    shape, (upper, lower) = figure(rows=2)
+    plot_bands(upper, ov_bands, OV_LIMITS_V, OV_TARGET_V, "tab:orange")
+    upper.set_ylabel("rising overvoltage trip (V)")
+    x = plot_bands(lower, bands, TRIP_LIMITS_V, TRIP_TARGET_V, "tab:blue")
+    lower.set_ylabel("falling brown-out trip (V)")
     labels = []
-    for corner in corners:
+    for corner in bands:
         held = conditions[corner]
         labels.append(f"{corner}\n{held['process']}, {held['vdd']:g} V, {held['temp']:g} C")
-    axis.set_xticks(x, labels)
-    axis.set_xlim(-0.5, len(corners) - 0.5)
-    axis.set_ylim(TRIP_LIMITS_V[0] - 0.01, TRIP_LIMITS_V[1] + 0.01)
-    axis.set_ylabel("falling VDDIO trip (V)")
-    samples = {band.samples for band in bands.values()}
-    axis.set_title(f"Falling trip, mean and 3 sigma of {'/'.join(map(str, sorted(samples)))} mismatch samples")
+    lower.set_xticks(x, labels)
+    samples = {band.samples for band in [*bands.values(), *ov_bands.values()]}
+    upper.set_title(f"Both trips, mean and 3 sigma of {'/'.join(map(str, sorted(samples)))} mismatch samples")
+    save(shape, path, footer)
+
+
+def plot_window(path, wave, vdd, footer):
+    """Timing diagram of both flags over the window-mode mission profile."""
+    shape, axes = figure(rows=3)
+    time = [1e6 * moment for moment in wave["time"]]
+    axes[0].plot(time, wave["vddio"], color="tab:blue")
+    axes[0].set_ylabel("VDDIO (V)")
+    axes[0].set_title("Window mode: both flags over the mission profile")
+    axes[1].plot(time, wave["en"], color="0.4", label="en")
+    axes[1].plot(time, [level - 1.5 * vdd for level in wave["ov_en"]], color="tab:purple", label="ov_en")
+    axes[1].set_yticks([vdd / 2, -vdd], ["en", "ov_en"])
+    axes[2].plot(time, wave["bor_n"], color="tab:green")
+    axes[2].plot(time, [level - 1.5 * vdd for level in wave["ov_n"]], color="tab:orange")
+    axes[2].set_yticks([vdd / 2, -vdd], ["bor_n", "ov_n"])
+    axes[2].set_xlabel("time (us)")
     save(shape, path, footer)
 
 
@@ -410,7 +436,9 @@ def run_all(out, jobs):
 
 def draw(out, values, doc):
     # check the whole signoff run first
-    bands = trip_bands(read_values(values))
+    rows = read_values(values)
+    bands = trip_bands(rows)
+    ov_bands = trip_bands(rows, name="ov_rise_v")
     signoff_runs = Path(values).parent / "trip"
     corner_conditions = {corner: read_conditions(signoff_runs / corner / "run.sp") for corner in bands}
     signoff_source = source_text(netlist_sources(signoff_runs / "typical" / "cells.spice"))
@@ -440,8 +468,12 @@ def draw(out, values, doc):
         chosen = [point for point in points if point.sweep == sweep]
         plot_sweep(doc / f"hysteresis_{sweep}.png", chosen, sweep,
                    f"make curves of {date}, trip bench, {chosen[0].comparator}")
-    plot_trip(doc / "trip_corners.png", bands, corner_conditions,
-              f"signoff run of {signoff_date}, trip bench, {signoff_source}")
+    plot_trip(doc / "trip_corners.png", bands, ov_bands, corner_conditions,
+              f"signoff run of {signoff_date}, trip and ov_trip benches, {signoff_source}")
+    window_run = Path(values).parent / "window_function" / "typical"
+    window = measure.read_wave(window_run / "window_function.txt", ["vddio", "en", "ov_en", "bor_n", "ov_n"])
+    plot_window(doc / "window_flags.png", window, read_conditions(window_run / "run.sp")["vdd"],
+                f"signoff run of {signoff_date}, window_function bench at typical, {signoff_source}")
     plot_response(doc / "response.png", wave, response_held["vdd"],
                   f"make curves of {date}, response bench at typical, {response_source}")
 

@@ -9,25 +9,52 @@ from draw import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, METAL4
 new_cell("sophy_divider")
 
 # block outline, substrate-tie ring just inside it
-WIDTH, HEIGHT = 80.5, 87.76
+WIDTH, HEIGHT = 138.8, 87.76
 
-# resistor row: 46 bars of 0.5 x 72 um at a 1 um pitch, contacts 0.28 beyond each end of the body
-BAR_W, BAR_L, PITCH, HEAD = 0.5, 72.0, 1.0, 0.28
-ROW_X0, ROW_Y0 = 2.0, 6.5
-ROW_Y1 = ROW_Y0 + BAR_L
-LEFT, MIDDLE, RIGHT = range(1, 18), range(18, 27), range(27, 45)
+# resistor row: 134 bars of 0.5 x 24 um at a 1 um pitch, contacts 0.28 beyond each end of the body
+BAR_W, BAR_L, PITCH, HEAD = 0.5, 24.0, 1.0, 0.28
+BARS = 134
+ROW_X0, ROW_Y1 = 2.0, 78.5
+ROW_Y0 = ROW_Y1 - BAR_L
 
-# Metal2 tracks below the row (n17 crossing, shields and tap) and above it (n26, top)
-N17_Y, SHIELD_A_Y, TAP_Y, SHIELD_B_Y = 5.5, 4.9, 4.3, 3.7
-N26_Y, TOP_Y = 79.7, 80.3
-ENB_X, ENB_Y = 1.0, 82.4  # Metal3 riser from the clamp up to the switch end
+# row positions of the arms, dummies at 0 and 133
+# The 23 lower units sit in the middle and the 4 between the taps beside them, so both lower arms
+# share the row's centre within half a pitch (an odd count in an even row can't do better).
+UPPER_LEFT, UPPER_RIGHT = range(1, 54), range(81, 133)
+MIDDLE_LEFT, MIDDLE_RIGHT = (54, 55), (80, 79)
+LOWER = range(78, 55, -1)
 
-# hv switch above the left end of the row, hv clamp below the middle group
+# Metal2 tracks under the row: a vss shield, two crossings, ov_tap and tap between vss shields, the feed to XCM
+# The shield keeps the long tap and crossing tracks from coupling to every bar head they pass.
+HEAD_SHIELD_Y = 53.5
+N53_Y, N107_Y = 52.9, 52.3
+OV_SHIELD_Y, OV_Y, MID_SHIELD_Y, TAP_Y, TAP_SHIELD_Y, FEED_Y = 51.7, 51.1, 50.5, 49.9, 49.3, 48.7
+TOP_Y = 80.3  # above the row, from the first unit to the switch
+
+# tap riser down the right end to the exit near the bottom, between vss shields
+RISER_X, RISER_PITCH = 137.0, 0.6
+EXIT_Y, EXIT_SHIELD_LOW, EXIT_SHIELD_HIGH = 4.3, 3.7, 4.9
+TOP_RISER_X, ENB_X, ENB_Y = 1.7, 1.0, 82.4
+
+# hv switch above the left end of the row, hv clamp at the bottom right beside the tap exit
 SW_X, SW_Y, SW_W, SW_L = 3.5, 83.0, 10.0, 0.45
-CL_X, CL_Y, CL_W, CL_L = 15.7, 1.8, 0.5, 4.0
+CL_X, CL_Y, CL_W, CL_L = 127.5, 1.8, 0.5, 4.0
 
-# MIM capacitors beside the row: (left and bottom edge of the MIM, side)
-CB, CT, CM = (49.6, 7.6, 28.3), (49.6, 41.5, 14.6), (49.6, 59.3, 9.45)
+# MIM capacitors under the row, top edges aligned: (left edge, side)
+# XCB and XCT share the tap's Metal5 plate, XCO and XCOB the ov_tap plate, so every top plate
+# (TopMetal1) is on top or vss. Capacitors on one plate stand 1 um apart, which keeps their
+# TopMetal1 plates 1.74 um apart (TM1.b asks 1.64).
+MIM_TOP = 36.3
+SIDES = {"XCB": 28.3, "XCT": 14.8, "XCO": 13.45, "XCOB": 28.3, "XCM": 10.0}
+OV_TAB_X, FEED_X = 88.0, 106.25
+CB = (5.6, SIDES["XCB"])
+CT = (CB[0] + CB[1] + 1.0, SIDES["XCT"])
+CO = (CT[0] + CT[1] + 2.7, SIDES["XCO"])
+COB = (CO[0] + CO[1] + 1.0, SIDES["XCOB"])
+CM = (FEED_X - SIDES["XCM"] / 2, SIDES["XCM"])
+TAP_TAB_X = CT[0] + CT[1] - 0.5
+STRAP_Y0, STRAP_Y1 = 40.0, 42.0  # TopMetal1 strap joining the top plates
+VSS_TAB_Y = 2.4
 
 
 def bar_x(position):
@@ -70,8 +97,9 @@ def rppd_bar(position):
         rect(METAL1, x + 0.02, y - 0.15, x + BAR_W - 0.02, y + 0.15)
 
 
-def cmim(x0, y0, side):
-    """cap_cmim: MIM on a Metal5 bottom plate, TopMetal1 top plate joined through Vmim."""
+def cmim(x0, side):
+    """cap_cmim hanging from MIM_TOP: MIM on a Metal5 bottom plate, TopMetal1 top plate joined through Vmim."""
+    y0 = MIM_TOP - side
     rect(MIM, x0, y0, x0 + side, y0 + side)
     rect(METAL5, x0 - 0.6, y0 - 0.6, x0 + side + 0.6, y0 + side + 0.6)
     rect(TOPMETAL1, x0 + 0.37, y0 + 0.37, x0 + side - 0.37, y0 + side - 0.37)
@@ -82,26 +110,33 @@ def cmim(x0, y0, side):
             pad(VMIM, start[0] + i * 1.26, start[1] + j * 1.26, 0.21)
 
 
+def node(below_top):
+    """String node by its count of units below the top, named as in the schematic."""
+    names = {0: "top", 105: "tap", 109: "ov_tap", 132: "vss"}
+    return names.get(below_top, f"n{below_top}")
+
+
 # draw the substrate-tie ring (vss) with its p+ implant
 tie_frame(0.1, 0.1, WIDTH - 0.1, HEIGHT - 0.1)
 frame(PSD, 0.0, 0.0, WIDTH, HEIGHT, RING_W + 0.2)
 
-# order the chain: the upper arm from the left end inward, over the middle group and out to the right end, then
-# back over both to the lower arm, which runs left to right in the middle
-# Every unit enters on the end where the unit before it left, so both Metal2 crossings run under the row.
-order = list(LEFT) + list(RIGHT) + list(MIDDLE)
-nets = ["top"] + [f"n{i}" for i in range(1, 35)] + ["tap"] + [f"n{i}" for i in range(36, 44)] + ["vss"]
-heads = {"bottom": {0: "vss", 45: "vss"}, "top": {0: "vss", 45: "vss"}}
+# order the chain: the upper arm from the left end inward, across the middle to the right group and out to
+# the right end, then back along the tap track to the middle pair on the left, across to the pair on the
+# right, and inward over the lower arm to ground
+# Every unit enters on the end where the unit before it left, and every crossing runs under the row.
+order = [*UPPER_LEFT, *UPPER_RIGHT, *MIDDLE_LEFT, *MIDDLE_RIGHT, *LOWER]
+heads = {"bottom": {0: "vss", BARS - 1: "vss"}, "top": {0: "vss", BARS - 1: "vss"}}
 enters_top = True
 for unit, position in enumerate(order):
-    first, second = nets[unit], nets[unit + 1]
+    first, second = node(unit), node(unit + 1)
     heads["top"][position], heads["bottom"][position] = (first, second) if enters_top else (second, first)
     enters_top = not enters_top
 
 # draw the bars, dummies at both ends of the row
-for position in range(46):
+for position in range(BARS):
     rppd_bar(position)
-row_x1 = bar_x(45) + BAR_W
+row_x1 = bar_x(BARS - 1) + BAR_W
+
 # cover the row with one implant and one set of markers
 rect(PSD, ROW_X0 - 0.18, ROW_Y0 - 0.61, row_x1 + 0.18, ROW_Y1 + 0.61)
 rect(SALBLOCK, ROW_X0 - 0.2, ROW_Y0, row_x1 + 0.2, ROW_Y1)
@@ -110,7 +145,7 @@ rect(EXTBLOCK, ROW_X0 - 0.2, ROW_Y0, row_x1 + 0.2, ROW_Y1)
 
 # link neighbouring heads of one net on Metal1
 for end, y in (("bottom", ROW_Y0 - HEAD), ("top", ROW_Y1 + HEAD)):
-    for position in range(45):
+    for position in range(BARS - 1):
         if heads[end][position] == heads[end][position + 1] != "vss":
             rect(METAL1, bar_x(position) + 0.02, y - 0.15, bar_x(position + 1) + BAR_W - 0.02, y + 0.15)
 
@@ -129,32 +164,64 @@ def find(end, net):
     return [p for p, n in heads[end].items() if n == net]
 
 
-# tie the dummies and the lower arm's foot to vss
-for y in (ROW_Y0 - HEAD, ROW_Y1 + HEAD):
-    rect(METAL1, 0.13, y - 0.15, bar_x(0) + BAR_W - 0.02, y + 0.15)
-for position in [p for p in find("top", "vss") if p != 0]:
-    x = bar_x(position) + BAR_W / 2
-    m1(x, ROW_Y1 + 0.13, HEIGHT - 0.13)
-head_stub(45, "bottom", SHIELD_A_Y)
+def track(y, x0, x1):
+    rect(METAL2, x0, y - 0.15, x1, y + 0.15)
 
-# cross the middle group with n17 on Metal2 below the row
-n17 = [head_stub(p, "bottom", N17_Y) for p in find("bottom", "n17")]
-rect(METAL2, min(n17) - 0.15, N17_Y - 0.15, max(n17) + 0.15, N17_Y + 0.15)
 
-# run the tap from the right group's end back to the middle group and out to the right edge between vss shields
-taps = [head_stub(p, "bottom", TAP_Y) for p in find("bottom", "tap")]
-rect(METAL2, min(taps) - 0.15, TAP_Y - 0.15, WIDTH, TAP_Y + 0.15)
-for y in (SHIELD_A_Y, SHIELD_B_Y):
-    rect(METAL2, min(taps) - 0.75, y - 0.15, WIDTH, y + 0.15)
+def to_ring(y):
+    """Via1 from a vss track onto the ring at the right edge."""
     pad(METAL1, WIDTH - 0.28, y)
     via1(WIDTH - 0.28, y)
-rect(METAL2, min(taps) - 0.75, SHIELD_B_Y - 0.15, min(taps) - 0.45, SHIELD_A_Y + 0.15)
-label("tap", METAL2, WIDTH - 0.5, TAP_Y)
-label("vss", METAL2, WIDTH - 0.5, SHIELD_B_Y)
 
-# take n26 and top above the row towards the capacitors
-n26 = [head_stub(p, "top", N26_Y) for p in find("top", "n26")]
+
+# tie the dummies to the ring, and the lower arm's foot up to it
+for y in (ROW_Y0 - HEAD, ROW_Y1 + HEAD):
+    rect(METAL1, 0.13, y - 0.15, bar_x(0) + BAR_W - 0.02, y + 0.15)
+    rect(METAL1, bar_x(BARS - 1) + 0.02, y - 0.15, WIDTH - 0.13, y + 0.15)
+for position in [p for p in find("top", "vss") if 0 < p < BARS - 1]:
+    m1(bar_x(position) + BAR_W / 2, ROW_Y1 + 0.13, HEIGHT - 0.13)
+
+# shield the bottom heads from the tracks below
+track(HEAD_SHIELD_Y, ROW_X0 + 0.25, WIDTH - 0.13)
+to_ring(HEAD_SHIELD_Y)
+
+# cross the middle under the row with n53 and n107
+for net, y in (("n53", N53_Y), ("n107", N107_Y)):
+    xs = [head_stub(p, "bottom", y) for p in find("bottom", net)]
+    track(y, min(xs) - 0.15, max(xs) + 0.15)
+
+# run the tap from the right end back to the middle pair, between vss shields
+taps = [head_stub(p, "bottom", TAP_Y) for p in find("bottom", "tap")]
+tap_x0 = TAP_TAB_X - 0.2
+track(TAP_Y, tap_x0, RISER_X + 0.15)
+shield_x0 = tap_x0 - 0.6
+track(TAP_SHIELD_Y, shield_x0, RISER_X - RISER_PITCH + 0.15)
+track(MID_SHIELD_Y, shield_x0, WIDTH)
+rect(METAL2, shield_x0, TAP_SHIELD_Y - 0.15, shield_x0 + 0.3, MID_SHIELD_Y + 0.15)
+
+# take ov_tap out to the right edge between vss shields
+ov_taps = [head_stub(p, "bottom", OV_Y) for p in find("bottom", "ov_tap")]
+ov_x0 = min(ov_taps) - 0.15
+track(OV_Y, ov_x0, WIDTH)
+track(OV_SHIELD_Y, ov_x0 - 0.6, WIDTH)
+rect(METAL2, ov_x0 - 0.6, MID_SHIELD_Y - 0.15, ov_x0 - 0.3, OV_SHIELD_Y + 0.15)
+for y in (OV_SHIELD_Y, MID_SHIELD_Y):
+    to_ring(y)
+label("ov_tap", METAL2, WIDTH - 0.5, OV_Y)
+
+# lead the tap down the right end to the exit near the bottom, shields on both sides
+rect(METAL2, RISER_X - 0.15, EXIT_Y - 0.15, RISER_X + 0.15, TAP_Y + 0.15)
+left, right = RISER_X - RISER_PITCH, RISER_X + RISER_PITCH
+rect(METAL2, left - 0.15, EXIT_SHIELD_HIGH - 0.15, left + 0.15, TAP_SHIELD_Y + 0.15)
+rect(METAL2, right - 0.15, EXIT_SHIELD_HIGH - 0.15, right + 0.15, MID_SHIELD_Y + 0.15)
+
+# feed n77 down to XCM
+head_stub(min(find("bottom", "n77")), "bottom", FEED_Y)
+
+# take top from the first unit to the switch and down the left end to the capacitors
 top_x = [head_stub(p, "top", TOP_Y) for p in find("top", "top")]
+track(TOP_Y, TOP_RISER_X - 0.15, SW_X + SW_W + 0.95)
+rect(METAL2, TOP_RISER_X - 0.15, STRAP_Y0 + 0.85, TOP_RISER_X + 0.15, TOP_Y + 0.15)
 
 # draw the hv switch XMS: two 10 um fingers with horizontal gates, sources outside and the drain between them
 rect(NWELL, SW_X - 2.4, SW_Y - 1.9, SW_X + SW_W + 2.4, SW_Y + 3.9)
@@ -188,7 +255,7 @@ via1(SW_X - 1.82, SW_Y + 2.8)
 rect(METAL2, 0.0, SW_Y + 2.65, SW_X - 1.67, SW_Y + 2.95)
 label("vddio", METAL2, 0.3, SW_Y + 2.8)
 
-# draw the hv clamp XMC under the middle group, source on the ring and drain up to the tap
+# draw the hv clamp XMC beside the tap exit, source on the ring and drain up to the tap
 rect(ACTIV, CL_X, CL_Y, CL_X + CL_L + 0.7, CL_Y + CL_W)
 rect(THICKGATEOX, CL_X - 0.5, CL_Y - 0.75, CL_X + CL_L + 1.2, CL_Y + CL_W + 0.5)
 rect(GATPOLY, CL_X + 0.35, CL_Y - 0.38, CL_X + 0.35 + CL_L, CL_Y + CL_W + 0.18)
@@ -197,41 +264,56 @@ cut(gate_x, gate_y)
 rect(METAL1, gate_x - 0.15, gate_y - 0.16, gate_x + 0.15, gate_y + 0.16)
 via1(gate_x, gate_y)
 column(CL_X + 0.15, CL_Y, CL_Y + CL_W, [0.2])
-column(CL_X + CL_L + 0.55, CL_Y, CL_Y + CL_W, [TAP_Y])
+drain_x = CL_X + CL_L + 0.55
+column(drain_x, CL_Y, CL_Y + CL_W, [EXIT_Y + 0.15])
+pad(METAL1, drain_x, EXIT_Y)
+via1(drain_x, EXIT_Y)
 
-# lead enb up the left edge to the switch end, where the level shifter sits
+# take the tap out at the right edge between vss shields, closed on the clamp side
+exit_x0 = drain_x - 0.15
+closure_x0 = exit_x0 - 0.55
+track(EXIT_Y, exit_x0, WIDTH)
+track(EXIT_SHIELD_LOW, closure_x0, WIDTH)
+track(EXIT_SHIELD_HIGH, closure_x0, left + 0.15)
+track(EXIT_SHIELD_HIGH, right - 0.15, WIDTH)
+rect(METAL2, closure_x0, EXIT_SHIELD_LOW - 0.15, closure_x0 + 0.3, EXIT_SHIELD_HIGH + 0.15)
+for y in (EXIT_SHIELD_LOW, EXIT_SHIELD_HIGH):
+    to_ring(y)
+label("tap", METAL2, WIDTH - 0.5, EXIT_Y)
+label("vss", METAL2, WIDTH - 0.5, EXIT_SHIELD_LOW)
+
+# lead enb along the bottom and up the left edge to the switch end, where the level shifter sits
 rect(METAL2, ENB_X - 0.15, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
 via2(ENB_X, gate_y)
 rect(METAL3, ENB_X - 0.15, gate_y - 0.15, ENB_X + 0.15, ENB_Y + 0.15)
 rect(METAL3, 0.0, ENB_Y - 0.15, ENB_X + 0.15, ENB_Y + 0.15)
 label("enb", METAL3, 0.3, ENB_Y)
 
-# place the capacitors: XCB tap to vss, XCT top to tap, XCM top to n26
-for x0, y0, side in (CB, CT, CM):
-    cmim(x0, y0, side)
+# place the capacitors: XCB tap to vss, XCT top to tap, XCO top to ov_tap, XCOB ov_tap to vss, XCM top to n77
+for x0, side in (CB, CT, CO, COB, CM):
+    cmim(x0, side)
 
-# tie XCB's bottom plate to the ring on the right
-rect(METAL5, CB[0] + CB[2], 20.0, WIDTH - 0.1, 21.0)
-stack_down(WIDTH - 0.28, 20.5, METAL1)
+# lift each Metal5 plate to its track
+plate_top = MIM_TOP + 0.6
+for x, y in ((TAP_TAB_X, TAP_Y), (OV_TAB_X, OV_Y), (FEED_X, FEED_Y)):
+    rect(METAL5, x - 0.5, plate_top - 0.1, x + 0.5, y + 0.2)
+    stack_down(x, y)
 
-# join XCB's top plate to XCT's bottom plate, and bring it down onto the tap track
-rect(TOPMETAL1, 56.0, CB[1] + CB[2] - 1.0, 58.0, CT[1] - 1.5)
-rect(METAL5, 55.5, CT[1] - 3.0, 58.5, CT[1])
-top_via(57.0, CT[1] - 2.3)
-rect(TOPMETAL1, 60.0, TAP_Y - 0.8, 62.0, CB[1] + 1.0)
-top_via(61.0, TAP_Y)
-stack_down(61.0, TAP_Y)
+# join the top plates of XCT, XCO and XCM on TopMetal1 and bring them to the top riser
+tabs = [x0 + side / 2 for x0, side in (CT, CO, CM)]
+for x in tabs:
+    rect(TOPMETAL1, x - 1.0, MIM_TOP - 1.0, x + 1.0, STRAP_Y1)
+rect(TOPMETAL1, TOP_RISER_X - 1.0, STRAP_Y0, max(tabs) + 1.0, STRAP_Y1)
+top_via(TOP_RISER_X, STRAP_Y0 + 1.0)
+stack_down(TOP_RISER_X, STRAP_Y0 + 1.0)
 
-# join the top plates of XCT and XCM on TopMetal1 and bring them down to the top track
-rect(TOPMETAL1, 52.0, CT[1] + CT[2] - 1.0, 54.0, TOP_Y + 0.8)
-top_via(53.0, TOP_Y)
-stack_down(53.0, TOP_Y)
-rect(METAL2, min(top_x) - 0.15, TOP_Y - 0.15, 53.15, TOP_Y + 0.15)
-
-# lead XCM's bottom plate up to the n26 track
-rect(METAL5, 50.0, CM[1] + CM[2], 51.0, N26_Y + 0.35)
-stack_down(50.5, N26_Y)
-rect(METAL2, min(n26) - 0.15, N26_Y - 0.15, 50.65, N26_Y + 0.15)
+# tie the top plates of XCB and XCOB down to the ring
+for x0, side in (CB, COB):
+    x = x0 + side / 2
+    rect(TOPMETAL1, x - 1.0, VSS_TAB_Y - 0.65, x + 1.0, MIM_TOP - side + 1.0)
+    top_via(x, VSS_TAB_Y)
+    rect(METAL5, x - 0.2, 0.08, x + 0.2, VSS_TAB_Y)
+    stack_down(x, 0.28, METAL1)
 
 out = write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/sophy_divider.gds")
 print(f"wrote {out}: {WIDTH:.2f} x {HEIGHT:.2f} um")

@@ -55,28 +55,39 @@ def capacitance(text, nets=NETS):
     return totals
 
 
-def figures(text):
-    totals = capacitance(text)
-    larger = max(totals.values())
-    difference = abs(totals["outa"] - totals["outb"])
-    return {
-        "outa_ff": totals["outa"],
-        "outb_ff": totals["outb"],
-        "difference_pct": 100 * difference / larger,
-    }
+def figures(text, pairs=(NETS,)):
+    """Each net's wiring in fF, each pair's difference, and the largest difference as difference_pct."""
+    totals = capacitance(text, [net for pair in pairs for net in pair])
+    result = {f"{net}_ff": total for net, total in totals.items()}
+    for first, second in pairs:
+        larger = max(totals[first], totals[second])
+        result[f"difference_{first}_pct"] = 100 * abs(totals[first] - totals[second]) / larger
+    result["difference_pct"] = max(result[f"difference_{first}_pct"] for first, _ in pairs)
+    return result
+
+
+def parse_pairs(words):
+    pairs = []
+    for word in words:
+        nets = word.lower().split(":")
+        if len(nets) != 2 or not all(nets) or nets[0] == nets[1]:
+            raise WiringError(f"pair {word!r} is not two nets joined by a colon")
+        pairs.append(tuple(nets))
+    return pairs or [NETS]
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: wiring.py EXTRACTED_NETLIST", file=sys.stderr)
+    if not argv:
+        print("usage: wiring.py EXTRACTED_NETLIST [NET:NET ...]", file=sys.stderr)
         return 2
     path = Path(argv[0])
     print(f"wiring: reading {path}", file=sys.stderr)
     try:
+        pairs = parse_pairs(argv[1:])
         if not path.is_file():
             raise WiringError(f"{path} is missing")
-        result = figures(path.read_text())
+        result = figures(path.read_text(), pairs)
     except (WiringError, MeasureError, UnicodeDecodeError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1

@@ -4,25 +4,28 @@
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from measure import READ_BEFORE_S, MeasureError, at, crossings, enable, print_figures, read_wave, response  # noqa: E402
+from measure import (  # noqa: E402
+    READ_BEFORE_S, MeasureError, at, crossings, enable, print_figures, read_wave, response, spice_number, window,
+)
 from sizing import kit  # noqa: E402
 
 CARD = "sophy_comparator.model"
 TOP_CELL = ROOT / "cells" / "sophy.spice"
 MODEL_CELL = ROOT / "model" / "sophy_model.spice"
 TRIP_DECK = ROOT / "benches" / "trip.sp"
+OV_TRIP_DECK = ROOT / "benches" / "ov_trip.sp"
 ENABLE_DECK = ROOT / "benches" / "enable.sp"
 ENABLE_COLUMNS = ["en", "bor_n", "bor_n_low", "bor_n_band_low", "bor_n_band_high"]
 HARNESS = ROOT / "benches" / "harness.sp"
 
 VREF_V = 0.6
-TAP_RATIO = 9 / 44
 
 # delay step, relative to the falling trip at the comparator input
 START_ABOVE_RISE_V = 10e-3
@@ -32,6 +35,10 @@ STEP_PAST_FALL_V = 20e-3
 # The model's delay must stay positive, so a refit never takes it below this.
 SHORTEST_DELAY_S = 1e-9
 
+# The transistor monitor stops this long after VDDIO passes the model's first trip.
+MONITOR_MARGIN_S = 40e-6
+
+
 class BenchError(Exception):
     pass
 
@@ -40,7 +47,93 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
+# comparators
+
+TRANSISTOR_CORE = """* bias, comparator core and output stage, brown-out mode
+xmirror mirror_out vdd_src bench_ibias
+Vsense_ibias mirror_out ibias 0
+xbias en 0 ibias nbias enb ov_on ov_off vdd 0 sophy_bias
+xcmp tap vref nbias en outa outb vdd 0 sophy_comparator
+xout outa outb en enb bor_n vdd 0 sophy_output
+* the top cell's wiring on the load nodes, which the model absorbs
+Cwire_outa outa 0 3f
+Cwire_outb outb 0 3f"""
+
+OV_TRANSISTOR_CORE = """* bias, overvoltage comparator core and output stage, window mode
+Vov_en ov_en_src 0 {vdd}
+Rov_en ov_en_src ov_en 1k
+xmirror mirror_out vdd_src bench_ibias
+Vsense_ibias mirror_out ibias 0
+xbias en ov_en ibias nbias enb ov_on ov_off vdd 0 sophy_bias
+xcmp vref ov_tap nbias ov_on outa outb vdd 0 sophy_comparator
+xout outa outb ov_on ov_off ov_n vdd 0 sophy_ov_output
+* the top cell's wiring on the load nodes, which the model absorbs
+Cwire_outa outa 0 3f
+Cwire_outb outb 0 3f"""
+
+
+@dataclass(frozen=True)
+class Side:
+    """One comparator of the monitor, as the benches see it.
+
+    sign is +1 where the tap drives inp and -1 where the inputs are exchanged, so that
+    the comparator input inp - inn is sign * (tap - vref) and the flag falls as it drops.
+    """
+
+    name: str
+    prefix: str
+    card: str
+    held: int
+    tap: str
+    flag: str
+    ratio: float
+    sign: int
+    inputs: tuple
+    deck: Path
+    output: str
+    thevenin: tuple
+    transistors: str
+    model: str
+
+    @property
+    def columns(self):
+        return ["drive", *(column for column, _ in self.inputs), self.flag]
+
+
+# The Thevenin source of each tap is its share of the 132-unit string (105 in parallel with 27
+# units is about 7 units of 72 um, 109 with 23 about 19 units of 24 um) across the tap's own
+# compensation (1.53 pF at the tap, 1.48 pF at ov_tap).
+BROWN_OUT = Side(
+    name="brown-out", prefix="", card="sophy_cmp", held=-1, tap="tap", flag="bor_n", ratio=27 / 132, sign=1,
+    inputs=(("tap", "tap"), ("inn", "vref")), deck=TRIP_DECK, output="trip.txt",
+    thevenin=(7, "72u", "33u"), transistors=TRANSISTOR_CORE,
+    model="* behavioural comparator and output stage\nNcmp tap vref en bor_n vdd 0 sophy_cmp",
+)
+OVERVOLTAGE = Side(
+    name="overvoltage", prefix="ov_", card="sophy_ov_cmp", held=1, tap="ov_tap", flag="ov_n", ratio=23 / 132,
+    sign=-1, inputs=(("inp", "vref"), ("ov_tap", "ov_tap")), deck=OV_TRIP_DECK, output="ov_trip.txt",
+    thevenin=(19, "24u", "32.4u"), transistors=OV_TRANSISTOR_CORE,
+    model="* behavioural overvoltage comparator and output stage\nNov_cmp vref ov_tap en ov_n vdd 0 sophy_ov_cmp",
+)
+SIDES = (BROWN_OUT, OVERVOLTAGE)
+
+
 # measurements
+
+def first_fall(time, flag, vdd):
+    """Time of the flag's first falling edge; the flag must start released."""
+    if flag[0] < vdd / 2:
+        raise MeasureError("the flag was asserted at the start, so the ramp did not start on its released side")
+    falls = crossings(time, flag, vdd / 2, "fall")
+    if not falls:
+        raise MeasureError("the flag never fell")
+    return falls[0]
+
+
+def first_trip(time, signal, flag, vdd):
+    """Signal 1 us before the first falling flag edge."""
+    return at(time, signal, first_fall(time, flag, vdd) - READ_BEFORE_S)
+
 
 def trips(time, signal, flag, vdd):
     """Signal 1 us before the first falling flag edge and before the last rising edge.
@@ -48,30 +141,29 @@ def trips(time, signal, flag, vdd):
     The outermost edges are taken, so a comparator without hysteresis that chatters
     still gives a width (near zero) instead of stopping the bench.
     """
-    if flag[0] < vdd / 2:
-        raise MeasureError("the flag was asserted at the start, so the ramp did not start above the rising trip")
-    falls = crossings(time, flag, vdd / 2, "fall")
-    if not falls:
-        raise MeasureError("the flag never fell")
-    rises = [moment for moment in crossings(time, flag, vdd / 2, "rise") if moment > falls[0]]
+    fall = first_fall(time, flag, vdd)
+    rises = [moment for moment in crossings(time, flag, vdd / 2, "rise") if moment > fall]
     if not rises:
         raise MeasureError("the flag never rose after it fell")
-    return at(time, signal, falls[0] - READ_BEFORE_S), at(time, signal, rises[-1] - READ_BEFORE_S)
+    return at(time, signal, fall - READ_BEFORE_S), at(time, signal, rises[-1] - READ_BEFORE_S)
 
 
 def edge_count(time, flag, vdd):
     return len(crossings(time, flag, vdd / 2, "fall")) + len(crossings(time, flag, vdd / 2, "rise"))
 
 
-def comparator_trips(wave, vdd):
+def comparator_trips(wave, vdd, side=BROWN_OUT):
     """Falling and rising trips as inp - inn, in V."""
-    difference = [tap - inn for tap, inn in zip(wave["tap"], wave["inn"])]
-    return trips(wave["time"], difference, wave["bor_n"], vdd)
+    (plus, _), (minus, _) = side.inputs
+    difference = [high - low for high, low in zip(wave[plus], wave[minus])]
+    return trips(wave["time"], difference, wave[side.flag], vdd)
 
 
-def step_delay(wave, vdd):
+def step_delay(wave, vdd, side=BROWN_OUT):
     """Delay from the middle of the input step to the flag's falling edge, in s."""
-    return 1e-9 * response({"time": wave["time"], "vddio": wave["drive"], "bor_n": wave["bor_n"]}, vdd)["delay_ns"]
+    # Turn the drive so that it falls with inp - inn, as a brown-out step does.
+    drive = [side.sign * level for level in wave["drive"]]
+    return 1e-9 * response({"time": wave["time"], "vddio": drive, "bor_n": wave[side.flag]}, vdd)["delay_ns"]
 
 
 def refit(card, transistors, model):
@@ -84,19 +176,52 @@ def refit(card, transistors, model):
     return fitted
 
 
-def agreement(transistor_tap, model_tap):
-    """Figures of the whole-monitor ramp: each argument is (fall, rise) at the tap in V."""
+def agreement(transistor_trip, model_tap, side=BROWN_OUT):
+    """Figures of the whole-monitor ramp, from the tap in V at the transistors' first flag fall
+    and at the model's flag fall and rise.
+
+    The flag falls first on both ramps, at the brown-out falling trip and at the overvoltage rising trip.
+    """
     return {
-        "trip_error_mv": 1e3 * abs(model_tap[0] - transistor_tap[0]),
-        "width_mv": 1e3 * (model_tap[1] - model_tap[0]),
+        f"{side.prefix}trip_error_mv": 1e3 * abs(model_tap[0] - transistor_trip),
+        f"{side.prefix}width_mv": 1e3 * side.sign * (model_tap[1] - model_tap[0]),
     }
 
 
-def card_text(card, corner):
-    return (
-        f"* Generated by model/bench.py at the {corner} corner\n"
-        f".model sophy_cmp sophy_comparator_va vfall={card['vfall']:.6e} vrise={card['vrise']:.6e} delay={card['delay']:.6e}\n"
-    )
+def off_flag(wave, vdd, spans, asserted=None):
+    """vdd less the lowest flag inside the spans where the comparator is off, in V.
+
+    spans and asserted map a flag's column to (start, stop) pairs. The flag must fall
+    below a tenth of vdd inside each asserted span, so that a release is really tested.
+    """
+    time = wave["time"]
+    lowest = []
+    for name, pairs in spans.items():
+        for start, stop in pairs:
+            values = window(time, wave[name], start, stop)
+            if not values:
+                raise MeasureError(f"{name} has no point between {start:.4g} and {stop:.4g} s")
+            lowest.append(min(values))
+    if not lowest:
+        raise MeasureError("no span to judge")
+    for name, pairs in (asserted or {}).items():
+        for start, stop in pairs:
+            values = window(time, wave[name], start, stop)
+            if not values or min(values) > 0.1 * vdd:
+                raise MeasureError(f"{name} was not asserted between {start:.4g} and {stop:.4g} s")
+    return vdd - min(lowest)
+
+
+def model_line(card, side=BROWN_OUT):
+    return (f".model {side.card} sophy_comparator_va vfall={card['vfall']:.6e} vrise={card['vrise']:.6e} "
+            f"delay={card['delay']:.6e} held={side.held}")
+
+
+def card_text(cards, corner):
+    """A card file: cards maps each side to its vfall, vrise (V) and delay (s)."""
+    lines = [f"* Generated by model/bench.py at the {corner} corner"]
+    lines += [model_line(card, side) for side, card in cards.items()]
+    return "\n".join(lines) + "\n"
 
 
 # decks
@@ -114,7 +239,7 @@ def subcircuit(path, name):
 
 
 def trip_stimulus(text):
-    """The VDDIO source and the transient of the trip bench."""
+    """The VDDIO source and the transient of a trip bench."""
     source = re.search(r"(?im)^vvddio\s.*(?:\n\+.*)*", text)
     transient = re.search(r"(?im)^tran\s.*$", text)
     if not source or not transient:
@@ -122,13 +247,52 @@ def trip_stimulus(text):
     return source.group(0), transient.group(0)
 
 
-def step_source(trip_fall, trip_rise):
-    """PWL drive of the delay step: released, settled just above the falling trip, then past it."""
-    start = VREF_V + max(trip_fall, trip_rise) + START_ABOVE_RISE_V
-    settle = VREF_V + trip_fall + SETTLE_ABOVE_FALL_V
-    past = VREF_V + trip_fall - STEP_PAST_FALL_V
+def pwl_points(source):
+    """Time and level pairs of a PWL source line."""
+    match = re.search(r"(?is)\bpwl\s*\((.*?)\)", source)
+    if not match:
+        raise BenchError("the VDDIO source is no PWL")
+    try:
+        numbers = [spice_number(word) for word in re.sub(r"\n\s*\+", " ", match.group(1)).split()]
+    except MeasureError as error:
+        raise BenchError(f"the VDDIO source: {error}") from None
+    if len(numbers) < 4 or len(numbers) % 2:
+        raise BenchError("the VDDIO source's PWL needs two or more time and level pairs")
+    points = list(zip(numbers[::2], numbers[1::2]))
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise BenchError("the VDDIO source's PWL times do not increase")
+    return points
+
+
+def passing_time(points, level, direction):
+    """First time at which the PWL passes the level in the given direction, or None."""
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if direction == "fall" and v0 > level >= v1 or direction == "rise" and v0 < level <= v1:
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+    return None
+
+
+def shortened(text, stop):
+    """A deck whose transient ends at the stop time, if that is earlier than its own end."""
+    match = re.search(r"(?im)^(tran\s+\S+\s+)(\S+)(.*)$", text)
+    if not match:
+        raise BenchError("the trip bench has no transient")
+    if stop >= spice_number(match.group(2)):
+        return text
+    return text[: match.start(2)] + f"{stop:.6g}" + text[match.end(2) :]
+
+
+def step_source(trip_fall, trip_rise, side=BROWN_OUT):
+    """PWL drive of the delay step: released, settled just above the falling trip, then past it.
+
+    The trips and levels are taken at the comparator input, and the drive is the tap.
+    """
+    start = max(trip_fall, trip_rise) + START_ABOVE_RISE_V
+    settle = trip_fall + SETTLE_ABOVE_FALL_V
+    past = trip_fall - STEP_PAST_FALL_V
     points = [(0, start), (5e-6, start), (15e-6, settle), (20e-6, settle), (20.01e-6, past), (23e-6, past)]
-    return "Vdrive drive 0 pwl(" + " ".join(f"{moment:.6g} {level:.6f}" for moment, level in points) + ")"
+    pairs = " ".join(f"{moment:.6g} {VREF_V + side.sign * level:.6f}" for moment, level in points)
+    return f"Vdrive drive 0 pwl({pairs})"
 
 
 def preamble(title, files):
@@ -136,8 +300,20 @@ def preamble(title, files):
     return "\n".join(lines)
 
 
-def comparator_deck(title, files, dut, drive, transient):
+def thevenin(side):
+    """The string's share seen from the tap, with the divider's whole capacitance across it."""
+    units, length, cap = side.thevenin
+    nodes = ["drive", *(f"s{index}" for index in range(1, units)), side.tap]
+    lines = [f"XR{index} {nodes[index - 1]} {nodes[index]} 0 rppd w=0.5u l={length} b=0"
+             for index in range(1, units + 1)]
+    lines.append(f"XCth drive {side.tap} cap_cmim w={cap} l={cap}")
+    return "\n".join(lines)
+
+
+def comparator_deck(title, files, dut, drive, transient, side=BROWN_OUT):
     """The comparator with its output stage, driven through the divider's source impedance."""
+    saves = " ".join(f"v({node})" for _, node in side.inputs)
+    lets = "\n".join(f"let {column} = v({node})" for column, node in side.inputs)
     return f"""{preamble(title, files)}
 {dut}
 
@@ -148,50 +324,29 @@ Vvref vref_src 0 {VREF_V}
 Rvref vref_src vref 10k
 Ven en_src 0 {{vdd}}
 Ren en_src en 1k
-Cload bor_n 0 2p
+Cload {side.flag} 0 2p
 
 * divider source impedance
 * The string and the divider's whole capacitance sit in parallel, as in the Thevenin
 * equivalent of the compensated divider, so a step at drive reaches the tap at once.
 {drive}
-XR1 drive s1 0 rppd w=0.5u l=72u b=0
-XR2 s1 s2 0 rppd w=0.5u l=72u b=0
-XR3 s2 s3 0 rppd w=0.5u l=72u b=0
-XR4 s3 s4 0 rppd w=0.5u l=72u b=0
-XR5 s4 s5 0 rppd w=0.5u l=72u b=0
-XR6 s5 s6 0 rppd w=0.5u l=72u b=0
-XR7 s6 tap 0 rppd w=0.5u l=72u b=0
-XCth drive tap cap_cmim w=33u l=33u
+{thevenin(side)}
 
 .control
 set wr_vecnames
 set wr_singlescale
-save v(drive) v(tap) v(vref) v(bor_n)
+save v(drive) {saves} v({side.flag})
 {transient}
 let drive = v(drive)
-let tap = v(tap)
-let inn = v(vref)
-let bor_n = v(bor_n)
-wrdata wave.txt drive tap inn bor_n
+{lets}
+let {side.flag} = v({side.flag})
+wrdata wave.txt {" ".join(side.columns)}
 .endc
 .end
 """
 
 
-TRANSISTOR_CORE = """* bias, comparator core and output stage
-xmirror mirror_out vdd_src bench_ibias
-Vsense_ibias mirror_out ibias 0
-xbias en ibias nbias enb vdd 0 sophy_bias
-xcmp tap vref nbias en outa outb vdd 0 sophy_comparator
-xout outa outb en enb bor_n vdd 0 sophy_output
-* the top cell's wiring on the load nodes, which the model absorbs
-Cwire_outa outa 0 3f
-Cwire_outb outb 0 3f"""
-
-MODEL_CORE = """* behavioural comparator and output stage
-Ncmp tap vref en bor_n vdd 0 sophy_cmp"""
-
-MONITOR = re.compile(r"^(xdut(?:\s+\S+){7}\s+)sophy\s*$", re.IGNORECASE | re.MULTILINE)
+MONITOR = re.compile(r"^(xdut(?:\s+\S+){9}\s+)sophy\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 def model_harness():
@@ -203,7 +358,7 @@ def model_harness():
 
 
 def monitor_deck(title, files, top, harness, text):
-    """The trip bench with its top cell and harness includes replaced by the given text."""
+    """A trip bench with its top cell and harness includes replaced by the given text."""
     body, replaced = [], set()
     for line in text.splitlines()[1:]:
         if re.match(r"(?i)\.include\s+\S*sophy\.spice", line):
@@ -217,6 +372,52 @@ def monitor_deck(title, files, top, harness, text):
     if replaced != {"top cell", "harness"}:
         raise BenchError("the trip bench does not include both the top cell and the harness")
     return preamble(title, files) + "\n" + "\n".join(body) + "\n"
+
+
+# overvoltage flag while off
+# VDDIO climbs past the overvoltage trip to 3.6 V by 12 us. One monitor keeps en low with
+# ov_en high. The other has en high and ov_en low through the climb, then enters window mode
+# at 14 us, leaves it at 20 us, enters again at 24 us and is disabled by en at 28 us, so
+# every way out of window mode is taken while ov_n is asserted.
+OFF_STOP_S = 34e-6
+OFF_SETTLE_S = 0.2e-6
+OFF_COPIES = {
+    "ov_n_off": ("0", "{vdd}"),
+    "ov_n_modes": ("pwl(0 {vdd} 28u {vdd} 28.005u 0)",
+                   "pwl(0 0 14u 0 14.005u {vdd} 20u {vdd} 20.005u 0 24u 0 24.005u {vdd})"),
+}
+OFF_SPANS = {
+    "ov_n_off": [(0, OFF_STOP_S)],
+    "ov_n_modes": [(0, 14e-6), (20e-6 + OFF_SETTLE_S, 24e-6), (28e-6 + OFF_SETTLE_S, OFF_STOP_S)],
+}
+OFF_ASSERTED = {"ov_n_modes": [(16e-6, 20e-6), (26e-6, 28e-6)]}
+
+
+def off_deck(title, files, harness):
+    copies = []
+    for name, (en, ov_en) in OFF_COPIES.items():
+        copy = name.removeprefix("ov_n_")
+        copies += [f"Ven_{copy} en_{copy} 0 {en}", f"Vov_en_{copy} ov_en_{copy} 0 {ov_en}",
+                   f"x{copy} vddio_src vdd_src vref_src en_{copy} ov_en_{copy} bor_n_{copy} {name} harness"]
+    names = list(OFF_COPIES)
+    return f"""{preamble(title, files)}
+{harness}
+
+Vvddio vddio_src 0 pwl(0 3.3 2u 3.3 12u 3.6 {OFF_STOP_S * 1e6:g}u 3.6)
+Vvdd vdd_src 0 {{vdd}}
+Vvref vref_src 0 {VREF_V}
+{chr(10).join(copies)}
+
+.control
+set wr_vecnames
+set wr_singlescale
+save {" ".join(f"v({name})" for name in names)}
+tran 10n {OFF_STOP_S * 1e6:g}u 0 20n
+{chr(10).join(f"let {name} = v({name})" for name in names)}
+wrdata ov_off.txt {" ".join(names)}
+.endc
+.end
+"""
 
 
 # runs
@@ -249,51 +450,80 @@ def simulate(folder, deck, output, columns):
 class Bench:
     """The runs of one corner, each in its own folder under SIGNOFF_DIR."""
 
-    COLUMNS = ["drive", "tap", "inn", "bor_n"]
     STEP_RUN = "tran 1n 23u 0 10n"
 
     def __init__(self, setting):
         self.here, self.vdd, self.corner = setting["dir"], setting["vdd"], setting["corner"]
         self.base = [setting["header"], setting["netlist"]]
         self.top = subcircuit(TOP_CELL, "sophy")
-        self.trip_text = TRIP_DECK.read_text()
-        source, self.ramp_run = trip_stimulus(self.trip_text)
-        self.ramp_drive = f"{source}\nBdrive drive 0 v=v(vddio_src)*{TAP_RATIO:.10g}"
-        self.step_drive = None
+        self.texts, self.ramps, self.steps = {}, {}, {}
+        for side in SIDES:
+            self.texts[side] = side.deck.read_text()
+            source, transient = trip_stimulus(self.texts[side])
+            self.ramps[side] = (f"{source}\nBdrive drive 0 v=v(vddio_src)*{side.ratio:.10g}", transient)
 
-    def comparator(self, name, files, dut, step):
-        drive, run = (self.step_drive, self.STEP_RUN) if step else (self.ramp_drive, self.ramp_run)
-        deck = comparator_deck(f"SOPHY model bench: {name}", files, dut, drive, run)
-        return simulate(self.here / name, deck, "wave.txt", self.COLUMNS)
+    def comparator(self, name, files, dut, side, step):
+        drive, run = (self.steps[side], self.STEP_RUN) if step else self.ramps[side]
+        deck = comparator_deck(f"SOPHY model bench: {name}", files, dut, drive, run, side)
+        return simulate(self.here / name, deck, "wave.txt", side.columns)
 
-    def transistor_core(self):
-        """Trips and delay of the extracted core with its output stage."""
+    def transistor_core(self, side):
+        """Trips and delay of one comparator core with its bias and output stage."""
         # The harness file refers to the top cell, so the top cell comes along.
-        files, dut = [*self.base, HARNESS], self.top + "\n" + TRANSISTOR_CORE
-        wave = self.comparator("core_ramp", files, dut, step=False)
-        fall, rise = comparator_trips(wave, self.vdd)
-        edges = edge_count(wave["time"], wave["bor_n"], self.vdd)
-        say(f"transistor trips {1e3 * fall:.3f} and {1e3 * rise:.3f} mV, width {1e3 * (rise - fall):.3f} mV, {edges} flag edges")
-        self.step_drive = step_source(fall, rise)
-        delay = step_delay(self.comparator("core_step", files, dut, step=True), self.vdd)
-        say(f"transistor delay {1e9 * delay:.2f} ns")
+        files, dut = [*self.base, HARNESS], self.top + "\n" + side.transistors
+        wave = self.comparator(f"{side.prefix}core_ramp", files, dut, side, step=False)
+        fall, rise = comparator_trips(wave, self.vdd, side)
+        edges = edge_count(wave["time"], wave[side.flag], self.vdd)
+        say(f"{side.name} transistor trips {1e3 * fall:.3f} and {1e3 * rise:.3f} mV, width {1e3 * (rise - fall):.3f} mV, "
+            f"{edges} flag edges")
+        self.steps[side] = step_source(fall, rise, side)
+        delay = step_delay(self.comparator(f"{side.prefix}core_step", files, dut, side, step=True), self.vdd, side)
+        say(f"{side.name} transistor delay {1e9 * delay:.2f} ns")
         return {"vfall": fall, "vrise": rise, "delay": delay}
 
-    def model_core(self, name, card, ramp=True):
+    def model_core(self, name, card, side, ramp=True):
         """The model's trips and delay on the same ramp and step as the transistors."""
         path = self.here / f"{name}.model"
-        path.write_text(card_text(card, self.corner))
+        path.write_text(card_text({side: card}, self.corner))
         files = [*self.base, path]
-        figures = {"delay": step_delay(self.comparator(f"{name}_step", files, MODEL_CORE, step=True), self.vdd)}
+        step = self.comparator(f"{name}_step", files, side.model, side, step=True)
+        figures = {"delay": step_delay(step, self.vdd, side)}
         if ramp:
-            figures["vfall"], figures["vrise"] = comparator_trips(self.comparator(f"{name}_ramp", files, MODEL_CORE, step=False), self.vdd)
+            wave = self.comparator(f"{name}_ramp", files, side.model, side, step=False)
+            figures["vfall"], figures["vrise"] = comparator_trips(wave, self.vdd, side)
         return figures
 
-    def monitor(self, name, files, top, harness):
-        """Falling and rising trips at the tap on the trip bench's ramp."""
-        deck = monitor_deck(f"SOPHY model bench: {name}", files, top, harness, self.trip_text)
-        wave = simulate(self.here / name, deck, "trip.txt", ["tap", "vddio", "bor_n"])
-        return trips(wave["time"], wave["tap"], wave["bor_n"], self.vdd)
+    def fit(self, side):
+        """The card of one comparator, moved once by the model's own error, and its delay error."""
+        say(f"{side.name} comparator and output stage on transistors")
+        transistors = self.transistor_core(side)
+        say(f"{side.name} model on the same ramp and step")
+        card = refit(transistors, transistors, self.model_core(f"{side.prefix}trial", transistors, side))
+        delay = self.model_core(f"{side.prefix}fitted", card, side, ramp=False)["delay"]
+        return card, abs(delay - transistors["delay"])
+
+    def monitor(self, name, files, top, harness, side, text):
+        """The tap and flag of a trip bench's ramp."""
+        deck = monitor_deck(f"SOPHY model bench: {name}", files, top, harness, text)
+        wave = simulate(self.here / name, deck, side.output, [side.tap, "vddio", side.flag])
+        return wave["time"], wave[side.tap], wave[side.flag]
+
+    def compare(self, side, files, card):
+        """The whole monitor's first trip on transistors, and both trips on the model."""
+        # Only the first trip of the transistors is compared, so their run ends once VDDIO is
+        # well past the model's, which saves most of the slowest run of the bench.
+        text = self.texts[side]
+        level = (VREF_V + side.sign * card["vfall"]) / side.ratio
+        moment = passing_time(pwl_points(trip_stimulus(text)[0]), level, "fall" if side.sign > 0 else "rise")
+        if moment is not None:
+            text = shortened(text, moment + MONITOR_MARGIN_S)
+        say(f"whole monitor on transistors, {side.name} ramp")
+        transistor_trip = first_trip(*self.monitor(f"{side.prefix}monitor_transistors", self.base, self.top,
+                                                   f'.include "{HARNESS}"', side, text), self.vdd)
+        say(f"whole monitor on the model, {side.name} ramp")
+        model_tap = trips(*self.monitor(f"{side.prefix}monitor_model", files, "* sophy_model stands in for the top cell",
+                                        model_harness(), side, self.texts[side]), self.vdd)
+        return agreement(transistor_trip, model_tap, side)
 
     def model_enable(self, files):
         """The model's flag after enable with VDDIO between the trips, on the enable bench."""
@@ -302,32 +532,37 @@ class Bench:
         wave = simulate(self.here / "enable_model", deck, "enable.txt", ENABLE_COLUMNS)
         return enable(wave, self.vdd)["band_flag_v"]
 
-    def run(self):
-        # characterise the extracted core
-        say("comparator and output stage on transistors")
-        transistors = self.transistor_core()
+    def model_off(self, files):
+        """The model's ov_n while en or ov_en is low, with VDDIO above the overvoltage trip."""
+        deck = off_deck("SOPHY model bench: ov_off_model", files, model_harness())
+        wave = simulate(self.here / "ov_off_model", deck, "ov_off.txt", list(OFF_COPIES))
+        return off_flag(wave, self.vdd, OFF_SPANS, OFF_ASSERTED)
 
-        # fit the card with one correction from the model's own runs
-        say("model on the same ramp and step")
-        card = refit(transistors, transistors, self.model_core("trial", transistors))
-        (self.here / CARD).write_text(card_text(card, self.corner))
-        delay = self.model_core("fitted", card, ramp=False)["delay"]
+    def run(self):
+        # fit a card to each comparator
+        cards, delay_errors = {}, {}
+        for side in SIDES:
+            cards[side], delay_errors[side] = self.fit(side)
+        (self.here / CARD).write_text(card_text(cards, self.corner))
 
         # compare the whole monitor on transistors and on the model
-        say("whole monitor on transistors")
-        transistor_tap = self.monitor("monitor_transistors", self.base, self.top, f'.include "{HARNESS}"')
-        say("whole monitor on the model")
         files = [*self.base, MODEL_CELL, self.here / CARD]
-        model_tap = self.monitor("monitor_model", files, "* sophy_model stands in for the top cell", model_harness())
+        agreements = {side: self.compare(side, files, cards[side]) for side in SIDES}
         say("model enabled between the trips")
-        band_flag = self.model_enable(files)
-        return agreement(transistor_tap, model_tap) | {
-            "band_flag_v": band_flag,
-            "delay_error_ns": 1e9 * abs(delay - transistors["delay"]),
-            "fall_mv": 1e3 * card["vfall"],
-            "rise_mv": 1e3 * card["vrise"],
-            "delay_ns": 1e9 * card["delay"],
-        }
+        flags = {BROWN_OUT: {"band_flag_v": self.model_enable(files)}}
+        say("model overvoltage flag while disabled")
+        flags[OVERVOLTAGE] = {"ov_off_flag_v": self.model_off(files)}
+
+        figures = {}
+        for side in SIDES:
+            card = cards[side]
+            figures |= agreements[side] | flags[side] | {
+                f"{side.prefix}delay_error_ns": 1e9 * delay_errors[side],
+                f"{side.prefix}fall_mv": 1e3 * card["vfall"],
+                f"{side.prefix}rise_mv": 1e3 * card["vrise"],
+                f"{side.prefix}delay_ns": 1e9 * card["delay"],
+            }
+        return figures
 
 
 def main():

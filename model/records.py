@@ -46,9 +46,14 @@ class RunError(RuntimeError):
 
 # model card
 
-PARAMETERS = ("vfall", "vrise", "delay", "vsmooth", "rout")
+PARAMETERS = ("vfall", "vrise", "delay", "vsmooth", "rout", "held")
 REQUIRED = ("vfall", "vrise", "delay")
-CARD_LINE = re.compile(r"^\.model\s+sophy_cmp\s+sophy_comparator_va(?:\s+(.*))?$", re.IGNORECASE)
+CARD_LINE = re.compile(r"^\.model\s+(\S+)\s+sophy_comparator_va(?:\s+(.*))?$", re.IGNORECASE)
+
+# each card's held state, and the sign of its tap at the comparator input
+MODELS = {"sophy_cmp": (-1, 1), "sophy_ov_cmp": (1, -1)}
+
+
 @dataclass(frozen=True)
 class Card:
     path: str
@@ -57,14 +62,15 @@ class Card:
     vfall: float
     vrise: float
     delay: float
+    overvoltage: str = ""
 
 
 def read_card(path):
-    """The one model line of a card, its comment lines and its checked trips and delay."""
+    """The two model lines of a card, its comment lines and the brown-out card's checked trips and delay."""
     path = Path(path)
     if not path.is_file():
         raise CardError(f"the card {path} is missing")
-    notes, lines = [], []
+    notes, lines = [], {name: [] for name in MODELS}
     for raw in path.read_text().splitlines():
         line = raw.strip()
         if not line:
@@ -72,45 +78,62 @@ def read_card(path):
         if line.startswith("*"):
             notes.append(line.lstrip("*").strip())
             continue
-        lines.append(line)
-    if len(lines) != 1:
-        raise CardError(f"{path.name} holds {len(lines)} model lines, expected one")
-    match = CARD_LINE.match(lines[0])
-    if not match:
-        raise CardError(f"{path.name} does not define sophy_cmp as sophy_comparator_va")
+        match = CARD_LINE.match(line)
+        if not match or match.group(1).lower() not in MODELS:
+            raise CardError(f"{path.name} holds a line that does not define sophy_cmp or sophy_ov_cmp as "
+                            f"sophy_comparator_va: {line!r}")
+        lines[match.group(1).lower()].append(line)
 
+    # check the brown-out card first, then the overvoltage one
+    values = {}
+    for name in MODELS:
+        if len(lines[name]) != 1:
+            raise CardError(f"{path.name} holds {len(lines[name])} model lines of {name}, expected one")
+        values[name] = card_values(lines[name][0], name, path.name)
+    brown = values["sophy_cmp"]
+    return Card(str(path), lines["sophy_cmp"][0], tuple(notes), brown["vfall"], brown["vrise"], brown["delay"],
+                lines["sophy_ov_cmp"][0])
+
+
+def card_values(line, name, where):
+    """The checked parameters of one model line."""
     # read name=value pairs, with or without brackets and spaces around '='
-    text = (match.group(1) or "").strip()
+    text = (CARD_LINE.match(line).group(2) or "").strip()
     if text.startswith("(") and text.endswith(")"):
         text = text[1:-1]
     text = re.sub(r"\s*=\s*", "=", text)
     values = {}
     for token in text.split():
-        name, sign, value = token.partition("=")
-        name = name.lower()
-        if not sign or not name or not value:
-            raise CardError(f"unparsed parameter {token!r} in {path.name}")
-        if name not in PARAMETERS:
-            raise CardError(f"unknown parameter {name!r} in {path.name}")
-        if name in values:
-            raise CardError(f"{name} is given twice in {path.name}")
+        parameter, sign, value = token.partition("=")
+        parameter = parameter.lower()
+        if not sign or not parameter or not value:
+            raise CardError(f"unparsed parameter {token!r} of {name} in {where}")
+        if parameter not in PARAMETERS:
+            raise CardError(f"unknown parameter {parameter!r} of {name} in {where}")
+        if parameter in values:
+            raise CardError(f"{parameter} of {name} is given twice in {where}")
         try:
-            values[name] = spice_number(value)
+            values[parameter] = spice_number(value)
         except MeasureError as error:
-            raise CardError(f"{name} in {path.name}: {error}") from None
-    missing = [name for name in REQUIRED if name not in values]
+            raise CardError(f"{parameter} of {name} in {where}: {error}") from None
+    missing = [parameter for parameter in REQUIRED if parameter not in values]
     if missing:
-        raise CardError(f"{path.name} lacks {', '.join(missing)}")
+        raise CardError(f"{name} in {where} lacks {', '.join(missing)}")
 
-    # check the figures against the tap range
+    # check the figures against the tap range and the held state
+    held, sign = MODELS[name]
     vfall, vrise, delay = values["vfall"], values["vrise"], values["delay"]
     if vfall > vrise:
-        raise CardError(f"vfall ({vfall:g} V) lies above vrise ({vrise:g} V)")
+        raise CardError(f"vfall of {name} ({vfall:g} V) lies above vrise ({vrise:g} V)")
     if delay <= 0:
-        raise CardError(f"delay must be positive, not {delay:g} s")
-    if not (0 < VREF + vfall and VREF + vrise < TAP_HIGHEST):
-        raise CardError(f"the trips ({vfall:g} V, {vrise:g} V) leave the tap range of 0 to {TAP_HIGHEST} V")
-    return Card(str(path), lines[0], tuple(notes), vfall, vrise, delay)
+        raise CardError(f"delay of {name} must be positive, not {delay:g} s")
+    taps = sorted(VREF + sign * trip for trip in (vfall, vrise))
+    if not (0 < taps[0] and taps[1] < TAP_HIGHEST):
+        raise CardError(f"the trips of {name} ({vfall:g} V, {vrise:g} V) leave the tap range of 0 to {TAP_HIGHEST} V")
+    found = values.get("held", -1)
+    if found != held:
+        raise CardError(f"{name} must hold its state at {held} while disabled, not {found:g}")
+    return values
 
 
 @dataclass(frozen=True)
@@ -128,6 +151,11 @@ class Statics:
 
 
 # decks
+
+def monitor(name="xh", vddio="vddio_src", suffix=""):
+    """One harness instance in brown-out mode, with flag nodes of its own."""
+    return f"{name} {vddio} vdd_src vref_src en_src 0 bor_n{suffix} ov_n{suffix} harness"
+
 
 def pwl(points, per_line=4):
     """A PWL source body, a few points a line."""
@@ -153,6 +181,7 @@ def deck(title, card, osdi, circuit, control, precise=False):
         *includes,
         model_harness(),
         card.line,
+        card.overvoltage,
         *circuit,
         ".control",
         f"pre_osdi {osdi}",
@@ -268,7 +297,7 @@ def find_statics(runner, card):
         "Vvdd vdd_src 0 {vdd}",
         "Vvref vref_src 0 0.6",
         "Ven en_src 0 {vdd}",
-        "xh vddio_src vdd_src vref_src en_src bor_n harness",
+        monitor(),
     ]
     control = [
         "save v(xh.vddio) v(xh.xdut.tap)",
@@ -345,7 +374,7 @@ def ramp_record(runner, card, statics):
             "Vvdd vdd_src 0 {vdd}",
             "Vvref vref_src 0 0.6",
             "Ven en_src 0 {vdd}",
-            "xh vddio_src vdd_src vref_src en_src bor_n harness",
+            monitor(),
         ]
         step = stop / steps
         control = [
@@ -443,7 +472,7 @@ def ripple_record(runner, card, statics):
                 f"Vmean_{level.name} mean_{level.name} 0 {pwl(points)}",
                 f"Vripple_{level.name} vddio_{level.name} mean_{level.name} "
                 f"sin(0 {RIPPLE_PEAK} {frequency:g} {start:.9g})",
-                f"x{level.name} vddio_{level.name} vdd_src vref_src en_src bor_n_{level.name} harness",
+                monitor(f"x{level.name}", f"vddio_{level.name}", f"_{level.name}"),
             ]
         step = min(1 / (frequency * RIPPLE_POINTS), RIPPLE_STEP)
         control = [
@@ -565,7 +594,7 @@ def dip_record(runner, card, statics):
                 "Vvdd vdd_src 0 {vdd}",
                 "Vvref vref_src 0 0.6",
                 "Ven en_src 0 {vdd}",
-                "xh vddio_src vdd_src vref_src en_src bor_n harness",
+                monitor(),
             ]
             control = [
                 "save v(bor_n)",
@@ -732,7 +761,7 @@ def sequence_record(runner, card, statics):
         f"Vvdd vdd_src 0 pwl(0 0 {SEQUENCE_VDD_RAMP:g} {{vdd}})",
         "Vvref vref_src 0 0.6",
         f"Ven en_src 0 {pwl(enable)}",
-        "xh vddio_src vdd_src vref_src en_src bor_n harness",
+        monitor(),
     ]
     control = [
         "save v(bor_n)",
@@ -799,8 +828,10 @@ def page_head(title, intro, context):
         *heading("Run", "-"),
         "Every figure on this page comes from the behavioural model, not from the schematic or an",
         "extracted layout. The divider, level shifter and bias are transistors, and the model card",
-        "``sophy_cmp`` stands in for the comparator and its output stage. The testbench harness is",
-        "the one of the signoff benches (source resistances, host bias mirror and 2 pF on the flag).",
+        "``sophy_cmp`` stands in for the comparator and its output stage. The monitor runs in",
+        "brown-out mode (ov_en low), so the overvoltage card ``sophy_ov_cmp`` stays off and released.",
+        "The testbench harness is the one of the signoff benches (source resistances, host bias",
+        "mirror and 2 pF on each flag).",
         "",
     ]
     rows = [
@@ -811,6 +842,7 @@ def page_head(title, intro, context):
     rows += [["Card note", note] for note in card.notes]
     rows += [
         ["Card line", f"``{card.line}``"],
+        ["Overvoltage card line", f"``{card.overvoltage}``"],
         ["Static falling trip at VDDIO", f"{statics.fall:.6f} V" if statics else "not found"],
         ["Static rising trip at VDDIO", f"{statics.rise:.6f} V" if statics else "not found"],
     ]

@@ -13,6 +13,8 @@ module sophy_comparator_va(inp, inn, en, flag, vdd, vss);
     parameter real delay = 80n from (0:inf);
     parameter real vsmooth = 10u from (0:inf);
     parameter real rout = 10 from (0:inf);
+    // state while en is low: -1 holds the flag asserted, +1 released
+    parameter real held = -1 from [-1:1];
 
     real midpoint, half, feedback, fold, tau, drive, enabled;
     integer step;
@@ -32,17 +34,18 @@ module sophy_comparator_va(inp, inn, en, flag, vdd, vss);
             end
         end
 
-        // state: tau dx/dt = tanh((u + feedback x) / vsmooth) - x, held at -1 while en is low
-        // The transistors come out of power-down with the flag asserted, so a release inside
-        // the band has to wait for the rising trip here too.
+        // state: tau dx/dt = tanh((u + feedback x) / vsmooth) - x, held while en is low
+        // The brown-out transistors come out of power-down with the flag asserted, so a release
+        // inside the band has to wait for the rising trip here too. The overvoltage card holds
+        // +1, so window mode always starts released and an overvoltage gives one asserting edge.
         tau = delay / ln(2);
         enabled = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / 20m));
         I(state) <+ enabled * (V(state) - tanh((V(inp, inn) - midpoint + feedback * V(state)) / vsmooth));
-        I(state) <+ (1 - enabled) * (V(state) + 1);
+        I(state) <+ (1 - enabled) * (V(state) - held);
         I(state) <+ ddt(tau * V(state));
 
-        // flag follows the state, held low while en is low
-        drive = V(vdd, vss) * enabled * (1 + V(state)) / 2;
+        // flag follows the state, and the held state at once while en is low
+        drive = V(vdd, vss) * (enabled * (1 + V(state)) + (1 - enabled) * (1 + held)) / 2;
         I(flag, vss) <+ (V(flag, vss) - drive) / rout;
     end
 endmodule

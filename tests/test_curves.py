@@ -166,6 +166,24 @@ def test_trip_bands_known_answer(tmp_path):
     assert bands["fast_hot"].low == 2.874
 
 
+OV_BANDS = BANDS.replace("trip_fall", "ov_rise_v").replace(",2.", ",3.")
+
+
+def window_wave():
+    time = [k * 1e-6 for k in range(151)]
+    return {"time": time, "vddio": [3.3 for _ in time], "en": [1.2 for _ in time], "ov_en": [1.2 for _ in time],
+            "bor_n": [1.2 for _ in time], "ov_n": [1.2 for _ in time]}
+
+
+def test_trip_bands_pick_the_named_row(tmp_path):
+    both = write(tmp_path / "values.csv", BANDS + "\n".join(OV_BANDS.splitlines()[1:]) + "\n")
+    rows = curves.read_values(both)
+    assert curves.trip_bands(rows)["typical"].high == 2.92
+    assert curves.trip_bands(rows, name="ov_rise_v")["typical"].high == 3.92
+    with pytest.raises(CurveError, match="ov_fall"):
+        curves.trip_bands(rows, name="ov_fall")
+
+
 def test_trip_bands_in_both_orders(tmp_path):
     lines = BANDS.splitlines()
     reversed_rows = "\n".join([lines[0], *reversed(lines[1:])]) + "\n"
@@ -311,10 +329,12 @@ def test_pictures_are_small(tmp_path):
     points = curves.read_sweep(tmp_path, "temperature")
     bands = curves.trip_bands(curves.read_values(write(tmp_path / "values.csv", BANDS)))
     held = {corner: curves.read_conditions(write(tmp_path / "run.sp", deck())) for corner in bands}
-    pictures = [tmp_path / "sweep.png", tmp_path / "trip.png", tmp_path / "response.png"]
+    ov_bands = curves.trip_bands(curves.read_values(write(tmp_path / "ov.csv", OV_BANDS)), name="ov_rise_v")
+    pictures = [tmp_path / "sweep.png", tmp_path / "trip.png", tmp_path / "response.png", tmp_path / "window.png"]
     curves.plot_sweep(pictures[0], points, "temperature", "test")
-    curves.plot_trip(pictures[1], bands, held, "test")
+    curves.plot_trip(pictures[1], bands, ov_bands, held, "test")
     curves.plot_response(pictures[2], response_wave(), 1.2, "test")
+    curves.plot_window(pictures[3], window_wave(), 1.2, "test")
     for picture in pictures:
         assert png_size(picture) == (600, 400)
         assert picture.stat().st_size < 60_000

@@ -494,3 +494,207 @@ def test_spice_number_reads_suffixes(text, value):
 def test_spice_number_refuses_garbled_text(text):
     with pytest.raises(MeasureError):
         measure.spice_number(text)
+
+
+# overvoltage side
+
+def ideal_window(vddio_points, falling=0.593, rising=0.607, delay=100e-9, dt=50e-9):
+    """A sampled ramp through an ideal overvoltage comparator: ov_n low above the rising trip."""
+    wave = ideal_monitor(vddio_points, falling=falling, rising=rising, delay=delay, dt=dt)
+    tap = [level * 23 / 132 for level in wave["vddio"]]
+    asserted = False
+    decisions = []
+    for moment, level in zip(wave["time"], tap):
+        if not asserted and level > rising:
+            asserted = True
+            decisions.append(moment)
+        elif asserted and level < falling:
+            asserted = False
+            decisions.append(moment)
+    flag = []
+    for moment in wave["time"]:
+        past = sum(1 for decision in decisions if decision + delay <= moment)
+        flag.append(0.0 if past % 2 else VDD)
+    return {"time": wave["time"], "vddio": wave["vddio"], "ov_tap": tap, "ov_n": flag}
+
+
+OV_RAMP = [(0, 3.30), (10e-6, 3.38), (450e-6, 3.60), (460e-6, 3.60), (470e-6, 3.52), (910e-6, 3.30)]
+
+
+def test_ov_trip_known_answer():
+    figures = measure.ov_trip(ideal_window(OV_RAMP, falling=0.592, rising=0.608), VDD)
+    # read 1 us before each edge at 0.087 mV/us on the tap
+    assert figures["rise_v"] == pytest.approx(0.608 * 132 / 23, abs=2e-3)
+    assert figures["width_mv"] == pytest.approx(16.0, abs=0.3)
+    assert figures["midpoint_mv"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_ov_trip_sign_of_midpoint_and_width():
+    high = measure.ov_trip(ideal_window(OV_RAMP, falling=0.600, rising=0.610), VDD)
+    low = measure.ov_trip(ideal_window(OV_RAMP, falling=0.590, rising=0.598), VDD)
+    assert high["midpoint_mv"] == pytest.approx(5.0, abs=0.2)
+    assert low["midpoint_mv"] == pytest.approx(-6.0, abs=0.2)
+    assert high["width_mv"] == pytest.approx(10.0, abs=0.3)
+    assert low["width_mv"] == pytest.approx(8.0, abs=0.3)
+
+
+def test_ov_trip_refuses_a_ramp_that_starts_asserted():
+    wave = ideal_window([(0, 3.60), (400e-6, 3.30), (800e-6, 3.60)])
+    with pytest.raises(MeasureError):
+        measure.ov_trip(wave, VDD)
+
+
+def test_ov_trip_missing_column_fails():
+    wave = ideal_window(OV_RAMP)
+    del wave["ov_tap"]
+    with pytest.raises(KeyError):
+        measure.ov_trip(wave, VDD)
+
+
+def ov_response_wave(delay, release=None, released=True):
+    """A rising VDDIO step at 10 us and, with a release delay, a falling one at 20 us; ov_n moves against it."""
+    wave = response_wave(delay, release=release)
+    flag = wave["bor_n"]
+    if not released:
+        flag = [0.0 for _ in flag]
+    return {"time": wave["time"], "vddio": [6.4 - level for level in wave["vddio"]], "ov_n": flag}
+
+
+def test_ov_response_known_delays_in_both_orders():
+    figures = measure.response(ov_response_wave(150e-9, release=60e-9), VDD, flag="ov_n", asserting="rise")
+    assert figures["delay_ns"] == pytest.approx(150, abs=5)
+    assert figures["release_ns"] == pytest.approx(60, abs=5)
+    figures = measure.response(ov_response_wave(60e-9, release=150e-9), VDD, flag="ov_n", asserting="rise")
+    assert figures["delay_ns"] == pytest.approx(60, abs=5)
+    assert figures["release_ns"] == pytest.approx(150, abs=5)
+
+
+def test_ov_response_needs_released_flag():
+    with pytest.raises(MeasureError, match="not released"):
+        measure.response(ov_response_wave(150e-9, released=False), VDD, flag="ov_n", asserting="rise")
+
+
+def test_ov_response_read_as_brown_out_fails():
+    with pytest.raises(MeasureError):
+        measure.response(ov_response_wave(150e-9, release=60e-9), VDD, flag="ov_n", asserting="fall")
+
+
+def ov_tap_sweep(late=0.0):
+    wave = tap_sweep(late)
+    flag = [VDD - level for level in wave["bor_n"]]
+    return {"time": wave["time"], "ov_tap": wave["tap"], "ov_n": flag}
+
+
+def test_ov_taprange_correct_and_late():
+    assert measure.ov_taprange(ov_tap_sweep(), VDD)["wrong_us"] == pytest.approx(0.0, abs=1e-9)
+    # 3 us late: wrong for 3 us less the 1.93 us from 0.6 V to 0.6193 V on the way up, and
+    # for 3 us less the 2.5 us from 0.6 V to 0.5750 V on the way down
+    assert measure.ov_taprange(ov_tap_sweep(late=3e-6), VDD)["wrong_us"] == pytest.approx(1.07 + 0.5, abs=0.15)
+
+
+def test_ov_taprange_brown_out_sense_is_all_wrong():
+    wave = ov_tap_sweep()
+    wave["ov_n"] = [VDD - level for level in wave["ov_n"]]
+    assert measure.ov_taprange(wave, VDD)["wrong_us"] > 100
+
+
+def test_ov_taprange_needs_full_sweep():
+    wave = ov_tap_sweep()
+    wave["ov_tap"] = [min(level, 0.6) for level in wave["ov_tap"]]
+    with pytest.raises(MeasureError):
+        measure.ov_taprange(wave, VDD)
+
+
+def test_schedule_names_flags(tmp_path):
+    schedule = tmp_path / "schedule.txt"
+    schedule.write_text("expect bor_n 0 2e-6 low\nexpect ov_n 0 2e-6 high\nexpect 3e-6 5e-6 high\n")
+    windows = measure.read_schedule(schedule)
+    assert [window[3] for window in windows] == ["bor_n", "ov_n", "bor_n"]
+    time = [k * 0.1e-6 for k in range(61)]
+    good = {"time": time, "bor_n": [VDD if t > 2.5e-6 else 0.0 for t in time], "ov_n": [VDD for _ in time]}
+    swapped = {"time": time, "bor_n": good["ov_n"], "ov_n": good["bor_n"]}
+    assert measure.function(good, VDD, windows)["errors"] == 0
+    assert measure.function(swapped, VDD, windows)["errors"] == 10
+
+
+def test_schedule_flag_not_written_fails(tmp_path):
+    schedule = tmp_path / "schedule.txt"
+    schedule.write_text("expect ov_n 0 2e-6 high\n")
+    windows = measure.read_schedule(schedule)
+    with pytest.raises(MeasureError, match="ov_n"):
+        measure.function({"time": [0, 1e-6, 2e-6], "bor_n": [0, 0, 0]}, VDD, windows)
+
+
+# mode changes
+
+def modes_wave(dip=None, ov_edges=1, late_release=False):
+    """Mode edges at 10 and 20 us, clean flags unless a dip (name, depth) or extra ov_n_c edges are given."""
+    time = [k * 10e-9 for k in range(3001)]
+    en_b = [VDD if t > 10e-6 else 0.0 for t in time]
+    ov_en_a = [VDD if 10e-6 < t < 20e-6 else 0.0 for t in time]
+    ov_en_c = [VDD if t < 20e-6 else 0.0 for t in time]
+    wave = {"time": time, "en_b": en_b, "ov_en_a": ov_en_a, "ov_en_c": ov_en_c,
+            "bor_n_a": [VDD for _ in time], "ov_n_a": [VDD for _ in time],
+            "bor_n_b": [VDD if t > 10.1e-6 else 0.0 for t in time], "ov_n_b": [VDD for _ in time]}
+    fall = 10.1e-6
+    rise = 1.0 if late_release else 20.1e-6
+    ov_n_c = [0.0 if fall < t < rise else VDD for t in time]
+    if ov_edges == 3:
+        ov_n_c = [VDD if 12e-6 < t < 12.2e-6 else level for t, level in zip(time, ov_n_c)]
+    if ov_edges == 0:
+        ov_n_c = [VDD for _ in time]
+    wave["ov_n_c"] = ov_n_c
+    if dip:
+        name, depth = dip
+        wave[name] = [level - depth if 15e-6 < t < 15.1e-6 else level for t, level in zip(time, wave[name])]
+    return wave
+
+
+def test_modes_clean():
+    figures = measure.modes(modes_wave(), VDD)
+    assert figures["glitch_v"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["ov_edges"] == 1
+
+
+@pytest.mark.parametrize("name", ["bor_n_a", "ov_n_a", "ov_n_b", "bor_n_b"])
+def test_modes_finds_a_dip_on_each_flag(name):
+    assert measure.modes(modes_wave(dip=(name, 0.3)), VDD)["glitch_v"] == pytest.approx(0.3)
+
+
+def test_modes_takes_the_deeper_dip_in_both_orders():
+    first = modes_wave(dip=("ov_n_a", 0.3))
+    first["ov_n_b"] = [level - 0.5 if 16e-6 < t < 16.1e-6 else level for t, level in zip(first["time"], first["ov_n_b"])]
+    second = modes_wave(dip=("ov_n_a", 0.5))
+    second["ov_n_b"] = [level - 0.3 if 16e-6 < t < 16.1e-6 else level for t, level in zip(second["time"], second["ov_n_b"])]
+    assert measure.modes(first, VDD)["glitch_v"] == pytest.approx(0.5)
+    assert measure.modes(second, VDD)["glitch_v"] == pytest.approx(0.5)
+
+
+def test_modes_counts_ov_edges():
+    assert measure.modes(modes_wave(ov_edges=3), VDD)["ov_edges"] == 3
+    assert measure.modes(modes_wave(ov_edges=0), VDD)["ov_edges"] == 0
+
+
+def test_modes_ov_flag_left_asserted_fails_the_row():
+    assert measure.modes(modes_wave(late_release=True), VDD)["glitch_v"] == pytest.approx(VDD)
+
+
+def test_modes_needs_each_mode_edge():
+    wave = modes_wave()
+    wave["ov_en_a"] = [0.0 for _ in wave["time"]]
+    with pytest.raises(MeasureError, match="ov_en_a"):
+        measure.modes(wave, VDD)
+
+
+def test_modes_slow_release_is_no_dip():
+    wave = modes_wave()
+    wave["bor_n_b"] = [min(VDD, max(0.0, (t - 10.1e-6) / 50e-9 * VDD)) for t in wave["time"]]
+    assert measure.modes(wave, VDD)["glitch_v"] == pytest.approx(0.0, abs=1e-9)
+    wave["bor_n_b"] = [0.0 for _ in wave["time"]]
+    assert measure.modes(wave, VDD)["glitch_v"] == pytest.approx(VDD)
+
+
+def test_drop_known_answer_in_both_orders():
+    assert measure.drop([0.0, 1.0, 0.7, 1.2, 0.6, 1.2]) == pytest.approx(0.6)
+    assert measure.drop([0.0, 1.2, 0.6, 1.0, 0.7, 1.2]) == pytest.approx(0.6)
+    assert measure.drop([0.0, 0.5, 1.0]) == 0.0

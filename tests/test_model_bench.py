@@ -117,6 +117,57 @@ def test_comparator_trips_are_taken_against_inn():
     assert 1e3 * rise == pytest.approx(6.0 - 0.09, abs=0.005)
 
 
+# overvoltage ramp: ov_tap 0.5884 V up to 0.6232 V and back down to 0.5761 V, 0.1 mV/us near both trips
+OV_RAMP = [(0, 0.5884), (348e-6, 0.6232), (358e-6, 0.6150), (738e-6, 0.5761)]
+
+
+def ov_wave(rising, falling, delay=100e-9):
+    """ov_tap and the ov_n of an ideal comparator that asserts above rising and releases below falling."""
+    time, ov_tap = ramp_points(OV_RAMP)
+    return time, ov_tap, ideal_flag(time, [-level for level in ov_tap], -rising, -falling, delay)
+
+
+def test_overvoltage_trips_known_answer():
+    time, ov_tap, ov_n = ov_wave(0.607, 0.593)
+    first, last = bench.trips(time, ov_tap, ov_n, VDD)
+    # ov_n falls at the rising trip first, 0.9 us of ramp after the reading
+    assert first == pytest.approx(0.607 - 0.9e-6 * RATE, abs=5e-6)
+    assert last == pytest.approx(0.593 + 0.9e-6 * RATE, abs=5e-6)
+    assert bench.first_trip(time, ov_tap, ov_n, VDD) == pytest.approx(first)
+
+
+def test_first_trip_needs_no_rise():
+    time, ov_tap, ov_n = ov_wave(0.607, 0.593)
+    end = next(index for index, moment in enumerate(time) if moment > 300e-6)
+    assert bench.first_trip(time[:end], ov_tap[:end], ov_n[:end], VDD) == pytest.approx(0.607 - 0.09e-3, abs=5e-6)
+    with pytest.raises(MeasureError, match="never rose"):
+        bench.trips(time[:end], ov_tap[:end], ov_n[:end], VDD)
+
+
+def test_first_trip_needs_a_released_start_and_a_fall():
+    time, ov_tap, ov_n = ov_wave(0.607, 0.593)
+    with pytest.raises(MeasureError, match="asserted at the start"):
+        bench.first_trip(time, ov_tap, [0.0] + ov_n[1:], VDD)
+    with pytest.raises(MeasureError, match="never fell"):
+        bench.first_trip(time, ov_tap, [VDD] * len(time), VDD)
+
+
+def test_overvoltage_comparator_trips_are_taken_as_vref_less_ov_tap():
+    time, ov_tap, ov_n = ov_wave(0.607, 0.593)
+    wave = {"time": time, "inp": [0.6] * len(time), "ov_tap": ov_tap, "ov_n": ov_n}
+    fall, rise = bench.comparator_trips(wave, VDD, bench.OVERVOLTAGE)
+    # the card's trips as inp - inn: ov_n falls at -7 mV and rises at +7 mV
+    assert 1e3 * fall == pytest.approx(-7.0 + 0.09, abs=0.005)
+    assert 1e3 * rise == pytest.approx(7.0 - 0.09, abs=0.005)
+
+
+def test_overvoltage_comparator_trips_need_their_columns():
+    time, ov_tap, ov_n = ov_wave(0.607, 0.593)
+    wave = {"time": time, "tap": ov_tap, "inn": [0.6] * len(time), "ov_n": ov_n}
+    with pytest.raises(KeyError):
+        bench.comparator_trips(wave, VDD, bench.OVERVOLTAGE)
+
+
 # delay
 
 def step_wave(delay):
@@ -136,6 +187,19 @@ def step_wave(delay):
 def test_step_delay_known_answers():
     assert bench.step_delay(step_wave(90e-9), VDD) == pytest.approx(90e-9, abs=2e-9)
     assert bench.step_delay(step_wave(45e-9), VDD) == pytest.approx(45e-9, abs=2e-9)
+
+
+def test_overvoltage_step_delay_known_answers():
+    for delay in (90e-9, 45e-9):
+        wave = step_wave(delay)
+        ov_wave = {"time": wave["time"], "drive": [1.2 - level for level in wave["drive"]], "ov_n": wave["bor_n"]}
+        assert bench.step_delay(ov_wave, VDD, bench.OVERVOLTAGE) == pytest.approx(delay, abs=2e-9)
+
+
+def test_overvoltage_step_delay_needs_a_rising_step():
+    wave = step_wave(90e-9)
+    with pytest.raises(MeasureError):
+        bench.step_delay({"time": wave["time"], "drive": wave["drive"], "ov_n": wave["bor_n"]}, VDD, bench.OVERVOLTAGE)
 
 
 def test_step_delay_needs_a_released_flag():
@@ -158,6 +222,15 @@ def test_step_source_starts_above_both_trips():
     text = bench.step_source(0.5e-3, 0.3e-3)
     start = float(text.split("pwl(")[1].split()[1])
     assert start == pytest.approx(0.6105)
+
+
+def test_overvoltage_step_source_levels():
+    text = bench.step_source(-7e-3, 7e-3, bench.OVERVOLTAGE)
+    levels = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()[1::2]]
+    # released below the falling trip, settled 2 mV short of the rising trip, then 20 mV past it
+    assert levels[0] == pytest.approx(0.583)
+    assert levels[2] == pytest.approx(0.605)
+    assert levels[-1] == pytest.approx(0.627)
 
 
 # fit and agreement
@@ -195,8 +268,8 @@ def test_refit_needs_every_figure():
 
 
 def test_agreement_in_both_orders():
-    lower = bench.agreement((0.5931, 0.6070), (0.5927, 0.6071))
-    higher = bench.agreement((0.5927, 0.6070), (0.5931, 0.6071))
+    lower = bench.agreement(0.5931, (0.5927, 0.6071))
+    higher = bench.agreement(0.5927, (0.5931, 0.6071))
     assert lower["trip_error_mv"] == pytest.approx(0.4)
     assert higher["trip_error_mv"] == pytest.approx(0.4)
     assert lower["width_mv"] == pytest.approx(14.4)
@@ -204,20 +277,52 @@ def test_agreement_in_both_orders():
 
 
 def test_agreement_keeps_a_reversed_width():
-    figures = bench.agreement((0.6001, 0.5999), (0.6001, 0.5999))
+    figures = bench.agreement(0.6001, (0.6001, 0.5999))
     assert figures["width_mv"] == pytest.approx(-0.2)
     assert figures["trip_error_mv"] == pytest.approx(0.0)
 
 
+def test_overvoltage_agreement_in_both_orders():
+    # ov_n falls at the rising trip (the higher ov_tap) and rises at the falling one
+    lower = bench.agreement(0.6069, (0.6073, 0.5929), bench.OVERVOLTAGE)
+    higher = bench.agreement(0.6073, (0.6069, 0.5929), bench.OVERVOLTAGE)
+    assert set(lower) == {"ov_trip_error_mv", "ov_width_mv"}
+    assert lower["ov_trip_error_mv"] == pytest.approx(0.4)
+    assert higher["ov_trip_error_mv"] == pytest.approx(0.4)
+    assert lower["ov_width_mv"] == pytest.approx(14.4)
+    assert higher["ov_width_mv"] == pytest.approx(14.0)
+
+
+def test_overvoltage_agreement_keeps_a_reversed_width():
+    figures = bench.agreement(0.5999, (0.5999, 0.6001), bench.OVERVOLTAGE)
+    assert figures["ov_width_mv"] == pytest.approx(-0.2)
+
+
+def card_values(line):
+    words = line.split()
+    return words[:3], {name: float(value) for name, value in (word.split("=") for word in words[3:])}
+
+
 def test_card_text():
-    lines = bench.card_text(CARD, "typical").splitlines()
+    lines = bench.card_text({bench.BROWN_OUT: CARD}, "typical").splitlines()
+    assert len(lines) == 2
     assert lines[0].startswith("* Generated by model/bench.py")
-    words = lines[1].split()
-    assert words[:3] == [".model", "sophy_cmp", "sophy_comparator_va"]
-    values = dict(word.split("=") for word in words[3:])
-    assert float(values["vfall"]) == pytest.approx(-7e-3)
-    assert float(values["vrise"]) == pytest.approx(7e-3)
-    assert float(values["delay"]) == pytest.approx(90e-9)
+    head, values = card_values(lines[1])
+    assert head == [".model", "sophy_cmp", "sophy_comparator_va"]
+    assert values["vfall"] == pytest.approx(-7e-3)
+    assert values["vrise"] == pytest.approx(7e-3)
+    assert values["delay"] == pytest.approx(90e-9)
+    assert values["held"] == -1
+
+
+def test_card_text_of_both_comparators():
+    overvoltage = {"vfall": -6.5e-3, "vrise": 7.5e-3, "delay": 80e-9}
+    lines = bench.card_text({bench.BROWN_OUT: CARD, bench.OVERVOLTAGE: overvoltage}, "slow_cold").splitlines()
+    assert "slow_cold" in lines[0]
+    assert [card_values(line)[0][1] for line in lines[1:]] == ["sophy_cmp", "sophy_ov_cmp"]
+    _, values = card_values(lines[2])
+    assert (values["vfall"], values["vrise"], values["delay"]) == pytest.approx((-6.5e-3, 7.5e-3, 80e-9))
+    assert values["held"] == 1
 
 
 # decks
@@ -282,6 +387,144 @@ def test_model_harness_needs_one_monitor(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "HARNESS", copy)
     with pytest.raises(BenchError, match="0 monitor"):
         bench.model_harness()
+
+
+def test_overvoltage_monitor_deck_reads_ov_tap():
+    model = bench.monitor_deck("title", ["header.spice"], "* model", bench.model_harness(), bench.OV_TRIP_DECK.read_text())
+    assert "v(xh.xdut.ov_tap)" in model
+    assert "wrdata ov_trip.txt ov_tap vddio ov_n" in model
+    assert "sophy_model" in model
+
+
+def test_model_harness_takes_the_nine_ports():
+    line = next(line for line in bench.model_harness().splitlines() if line.startswith("xdut"))
+    assert line.split() == ["xdut", "vddio", "vdd", "0", "vref", "ibias", "en", "ov_en", "bor_n", "ov_n", "sophy_model"]
+
+
+def test_model_harness_refuses_the_old_ports(tmp_path, monkeypatch):
+    copy = tmp_path / "harness.sp"
+    copy.write_text(bench.HARNESS.read_text().replace("en ov_en bor_n ov_n sophy", "en bor_n sophy"))
+    monkeypatch.setattr(bench, "HARNESS", copy)
+    with pytest.raises(BenchError, match="0 monitor"):
+        bench.model_harness()
+
+
+def test_thevenin_chains_its_units_to_the_tap():
+    lines = bench.thevenin(bench.OVERVOLTAGE).splitlines()
+    resistors = [line.split() for line in lines if line.startswith("XR")]
+    assert len(resistors) == 19
+    assert resistors[0][1] == "drive" and resistors[-1][2] == "ov_tap"
+    assert all(first[2] == second[1] for first, second in zip(resistors, resistors[1:]))
+    assert lines[-1].split()[1:3] == ["drive", "ov_tap"]
+    assert len([line for line in bench.thevenin(bench.BROWN_OUT).splitlines() if line.startswith("XR")]) == 7
+
+
+def test_overvoltage_comparator_deck_writes_its_columns():
+    deck = bench.comparator_deck("title", [], "* dut", "Vdrive drive 0 0.6", "tran 1n 1u", bench.OVERVOLTAGE)
+    assert "wrdata wave.txt drive inp ov_tap ov_n" in deck
+    assert "let inp = v(vref)" in deck and "let ov_tap = v(ov_tap)" in deck
+    assert "Cload ov_n 0 2p" in deck
+    assert bench.OVERVOLTAGE.columns == ["drive", "inp", "ov_tap", "ov_n"]
+
+
+def test_off_deck_fills_every_harness_port():
+    ports = next(line for line in bench.HARNESS.read_text().splitlines() if line.startswith(".subckt harness")).split()
+    count = len([port for port in ports[2:] if "=" not in port])
+    deck = bench.off_deck("title", [], "* model harness here")
+    copies = [line.split() for line in deck.splitlines() if line.startswith("x") and line.endswith(" harness")]
+    assert len(copies) == len(bench.OFF_COPIES)
+    assert all(len(words) - 2 == count for words in copies)
+    assert sorted(words[-2] for words in copies) == sorted(bench.OFF_COPIES)
+
+
+# stimulus parsing
+
+def test_pwl_points_of_the_overvoltage_ramp():
+    points = bench.pwl_points(bench.trip_stimulus(bench.OV_TRIP_DECK.read_text())[0])
+    assert points[0] == (0, pytest.approx(3.30))
+    assert max(level for _, level in points) == pytest.approx(3.58)
+    assert max(level for _, level in points) <= 3.6
+
+
+def test_pwl_points_across_lines():
+    points = bench.pwl_points("Vvddio vddio_src 0 pwl(0 3.3\n+ 1e+1u 3.4 2e-5 3.5)")
+    assert points == [(0, 3.3), (pytest.approx(10e-6), 3.4), (pytest.approx(20e-6), 3.5)]
+
+
+@pytest.mark.parametrize("source", [
+    "Vvddio vddio_src 0 3.3",
+    "Vvddio vddio_src 0 pwl(0 3.3)",
+    "Vvddio vddio_src 0 pwl(0 3.3 10u)",
+    "Vvddio vddio_src 0 pwl(0 3.3 10u high)",
+    "Vvddio vddio_src 0 pwl(0 3.3 10u 3.4 5u 3.5)",
+])
+def test_pwl_points_refuse_a_garbled_source(source):
+    with pytest.raises(BenchError):
+        bench.pwl_points(source)
+
+
+def test_passing_time_known_answers():
+    points = [(0, 3.30), (10e-6, 3.38), (450e-6, 3.60), (460e-6, 3.60), (470e-6, 3.52), (910e-6, 3.30)]
+    assert bench.passing_time(points, 3.484, "rise") == pytest.approx(218e-6)
+    assert bench.passing_time(points, 3.40, "fall") == pytest.approx(710e-6)
+    assert bench.passing_time(points, 3.70, "rise") is None
+
+
+def test_shortened_ends_the_transient_early_only():
+    text = "title\ntran 0.1u 910u 0 0.2u\n.end\n"
+    assert "tran 0.1u 0.000258 0 0.2u" in bench.shortened(text, 258e-6)
+    assert bench.shortened(text, 1e-3) == text
+    with pytest.raises(BenchError, match="no transient"):
+        bench.shortened("title\n.end\n", 258e-6)
+
+
+# overvoltage flag while off
+
+def off_wave(dip_at=None, dip=0.0):
+    time = [index * 20e-9 for index in range(int(bench.OFF_STOP_S / 20e-9) + 1)]
+    modes = [0.0 if 16e-6 <= moment <= 20e-6 or 26e-6 <= moment <= 28e-6 else VDD for moment in time]
+    off = [VDD - (dip if dip_at is not None and abs(moment - dip_at) < 1e-8 else 0.0) for moment in time]
+    return {"time": time, "ov_n_off": off, "ov_n_modes": modes}
+
+
+def test_off_flag_known_answer():
+    assert bench.off_flag(off_wave(), VDD, bench.OFF_SPANS, bench.OFF_ASSERTED) == pytest.approx(0.0)
+    assert bench.off_flag(off_wave(5e-6, 0.3), VDD, bench.OFF_SPANS, bench.OFF_ASSERTED) == pytest.approx(0.3)
+
+
+def test_off_flag_takes_the_worst_copy_in_both_orders():
+    wave = off_wave(5e-6, 0.3)
+    wave["ov_n_modes"] = [level - 0.5 if abs(moment - 30e-6) < 1e-8 else level
+                          for moment, level in zip(wave["time"], wave["ov_n_modes"])]
+    assert bench.off_flag(wave, VDD, bench.OFF_SPANS, bench.OFF_ASSERTED) == pytest.approx(0.5)
+    swapped = {"time": wave["time"], "ov_n_off": wave["ov_n_modes"], "ov_n_modes": wave["ov_n_off"]}
+    spans = {"ov_n_off": [(0, bench.OFF_STOP_S)], "ov_n_modes": [(0, bench.OFF_STOP_S)]}
+    assert bench.off_flag(swapped, VDD, spans) == pytest.approx(VDD)
+    assert bench.off_flag(swapped, VDD, {"ov_n_modes": [(0, 10e-6)], "ov_n_off": [(29e-6, 31e-6)]}) == pytest.approx(0.5)
+
+
+def test_off_flag_ignores_the_asserted_spans():
+    wave = off_wave()
+    assert min(wave["ov_n_modes"]) == 0.0
+    assert bench.off_flag(wave, VDD, bench.OFF_SPANS, bench.OFF_ASSERTED) < 1e-9
+
+
+def test_off_flag_needs_the_assertions():
+    wave = off_wave()
+    wave["ov_n_modes"] = [VDD] * len(wave["time"])
+    with pytest.raises(MeasureError, match="not asserted"):
+        bench.off_flag(wave, VDD, bench.OFF_SPANS, bench.OFF_ASSERTED)
+
+
+def test_off_flag_refuses_missing_input():
+    wave = off_wave()
+    with pytest.raises(MeasureError, match="no point"):
+        bench.off_flag(wave, VDD, {"ov_n_off": [(40e-6, 50e-6)]})
+    with pytest.raises(MeasureError, match="no span"):
+        bench.off_flag(wave, VDD, {})
+    del wave["ov_n_modes"]
+    with pytest.raises(KeyError):
+        bench.off_flag(wave, VDD, bench.OFF_SPANS, bench.OFF_ASSERTED)
 
 
 # runs
@@ -383,3 +626,62 @@ def test_model_delay(tmp_path, osdi, delay):
     wave = bench.simulate(tmp_path / "run", deck, "wave.txt", ["drive", "bor_n"])
     # the input crosses the trip 0.9 ns into the 10 ns edge, whose middle is timed
     assert bench.step_delay(wave, VDD) == pytest.approx(delay - 4.1e-9, abs=2e-9)
+
+
+def enable_deck(osdi, card, difference, en, transient="tran 2n 6u 0 2n"):
+    return f"""model enable check
+.model sophy_cmp sophy_comparator_va vfall=-7m vrise=7m delay=90n{card}
+Vinp inp 0 {difference}
+Vinn inn 0 0
+Ven en 0 {en}
+Vvdd vdd 0 1.2
+Ncmp inp inn en flag vdd 0 sophy_cmp
+Cload flag 0 2p
+.control
+pre_osdi {osdi}
+set wr_vecnames
+set wr_singlescale
+{transient}
+let en = v(en)
+let flag = v(flag)
+wrdata wave.txt en flag
+.endc
+.end
+"""
+
+
+# disabled until 1 us, enabled until 4 us, then disabled again
+ENABLE_PULSE = "pwl(0 0 1u 0 1.005u 1.2 4u 1.2 4.005u 0)"
+
+
+def flag_edges(wave):
+    return ([1e6 * moment for moment in bench.crossings(wave["time"], wave["flag"], VDD / 2, "fall")],
+            [1e6 * moment for moment in bench.crossings(wave["time"], wave["flag"], VDD / 2, "rise")])
+
+
+def test_model_held_released_asserts_once_on_enable_in_an_overvoltage(tmp_path, osdi):
+    deck = enable_deck(osdi, " held=1", -20e-3, ENABLE_PULSE)
+    wave = bench.simulate(tmp_path / "run", deck, "wave.txt", ["en", "flag"])
+    falls, rises = flag_edges(wave)
+    # released while off, one asserting edge a delay after enable, released at once when en falls
+    assert min(bench.window(wave["time"], wave["flag"], 0, 1e-6)) > 0.99 * VDD
+    assert falls == [pytest.approx(1.0 + 0.09, abs=0.03)]
+    assert rises == [pytest.approx(4.0, abs=0.01)]
+
+
+def test_model_held_released_stays_released_inside_the_band(tmp_path, osdi):
+    deck = enable_deck(osdi, " held=1", 0.0, ENABLE_PULSE)
+    wave = bench.simulate(tmp_path / "run", deck, "wave.txt", ["en", "flag"])
+    assert flag_edges(wave) == ([], [])
+    assert min(wave["flag"]) > 0.99 * VDD
+
+
+def test_model_default_holds_the_flag_asserted(tmp_path, osdi):
+    # the brown-out card: asserted while off, and kept asserted inside the band after enable
+    for difference, released in ((0.0, False), (20e-3, True)):
+        deck = enable_deck(osdi, "", difference, ENABLE_PULSE)
+        wave = bench.simulate(tmp_path / f"run_{difference:g}", deck, "wave.txt", ["en", "flag"])
+        falls, rises = flag_edges(wave)
+        assert max(bench.window(wave["time"], wave["flag"], 0, 1e-6)) < 0.01 * VDD
+        assert rises == ([pytest.approx(1.0 + 0.09, abs=0.03)] if released else [])
+        assert falls == ([pytest.approx(4.0, abs=0.01)] if released else [])

@@ -7,7 +7,8 @@ from model import records
 from model.records import CardError, Statics
 
 VDD = 1.2
-CARD_TEXT = "* hand-set test card\n.model sophy_cmp sophy_comparator_va vfall=-7.1m vrise=7.2m delay=80n\n"
+OV_LINE = ".model sophy_ov_cmp sophy_comparator_va vfall=-6.9m vrise=7.3m delay=85n held=1\n"
+CARD_TEXT = "* hand-set test card\n.model sophy_cmp sophy_comparator_va vfall=-7.1m vrise=7.2m delay=80n\n" + OV_LINE
 STATICS = Statics(fall=2.9, rise=2.97)
 
 
@@ -36,11 +37,12 @@ def test_read_card_known_values(tmp_path):
     assert card.delay == pytest.approx(80e-9)
     assert card.notes == ("hand-set test card",)
     assert card.line.startswith(".model sophy_cmp sophy_comparator_va")
+    assert card.overvoltage == OV_LINE.strip()
 
 
 def test_read_card_takes_brackets_and_spaces(tmp_path):
     card = records.read_card(write_card(
-        tmp_path, ".model sophy_cmp sophy_comparator_va (vfall = -6m vrise= 8m delay =1.2e-7 vsmooth=10u)\n"))
+        tmp_path, ".model sophy_cmp sophy_comparator_va (vfall = -6m vrise= 8m delay =1.2e-7 vsmooth=10u)\n" + OV_LINE))
     assert (card.vfall, card.vrise, card.delay) == pytest.approx((-6e-3, 8e-3, 120e-9))
 
 
@@ -72,6 +74,37 @@ def test_read_card_garbled_fails(tmp_path, text, complaint):
         records.read_card(write_card(tmp_path, text))
 
 
+BROWN_LINE = ".model sophy_cmp sophy_comparator_va vfall=-7m vrise=7m delay=80n\n"
+
+
+@pytest.mark.parametrize(
+    "text, complaint",
+    [
+        (BROWN_LINE, "0 model lines of sophy_ov_cmp"),
+        (BROWN_LINE + OV_LINE + OV_LINE, "2 model lines of sophy_ov_cmp"),
+        (BROWN_LINE + ".model sophy_ov_cmp sophy_comparator_va vfall=-7m vrise=7m delay=80n\n", "hold its state at 1"),
+        (BROWN_LINE + ".model sophy_ov_cmp sophy_comparator_va vfall=-7m vrise=7m delay=80n held=-1\n", "at 1"),
+        (BROWN_LINE.replace("delay=80n", "delay=80n held=1") + OV_LINE, "sophy_cmp must hold its state at -1"),
+        (BROWN_LINE + ".model sophy_ov_cmp sophy_comparator_va vfall=-7m vrise=7m held=1\n", "sophy_ov_cmp .* lacks delay"),
+        (BROWN_LINE + ".model sophy_ov_cmp sophy_comparator_va vfall=7m vrise=-7m delay=80n held=1\n", "above vrise"),
+        # ov_tap is vref less the trip, so a trip of -0.2 V puts it at 0.8 V
+        (BROWN_LINE + ".model sophy_ov_cmp sophy_comparator_va vfall=-0.2 vrise=7m delay=80n held=1\n", "tap range"),
+        (BROWN_LINE + ".model sophy_ov_cmp sophy_comparator_va vfall=-7m vrise=0.7 delay=80n held=1\n", "tap range"),
+        (BROWN_LINE + OV_LINE.replace("held=1", "held=yes"), "not a SPICE number"),
+        (BROWN_LINE + OV_LINE + ".option gmin=1e-15\n", "does not define"),
+    ],
+)
+def test_read_card_needs_a_sound_overvoltage_card(tmp_path, text, complaint):
+    with pytest.raises(CardError, match=complaint):
+        records.read_card(write_card(tmp_path, text))
+
+
+def test_read_card_takes_either_order(tmp_path):
+    card = records.read_card(write_card(tmp_path, OV_LINE + BROWN_LINE))
+    assert (card.vfall, card.vrise, card.delay) == pytest.approx((-7e-3, 7e-3, 80e-9))
+    assert card.overvoltage == OV_LINE.strip()
+
+
 # decks
 
 def test_deck_loads_the_card_and_model(tmp_path, monkeypatch):
@@ -81,11 +114,37 @@ def test_deck_loads_the_card_and_model(tmp_path, monkeypatch):
     lines = text.splitlines()
     assert lines[0] == "SOPHY record on the model: try"
     assert card.line in lines
+    assert card.overvoltage in lines
     assert "pre_osdi /models/cmp.osdi" in lines
     assert ".option reltol=1e-6 vntol=1e-9" in lines
     assert lines[-1] == ".end"
     plain = records.deck("try", card, "/models/cmp.osdi", [], [], precise=False)
     assert "vntol" not in plain
+
+
+def harness_ports():
+    header = next(line for line in records.ROOT.joinpath("benches", "harness.sp").read_text().splitlines()
+                  if line.lower().startswith(".subckt harness "))
+    return [word for word in header.split()[2:] if "=" not in word]
+
+
+def test_monitor_fills_every_harness_port_in_brown_out_mode():
+    words = records.monitor().split()
+    assert words[0] == "xh" and words[-1] == "harness"
+    nodes = dict(zip(harness_ports(), words[1:-1]))
+    assert len(words) - 2 == len(harness_ports())
+    assert nodes["vddio_src"] == "vddio_src"
+    assert nodes["ov_en_src"] == "0"
+    assert nodes["bor_n"] == "bor_n"
+    assert nodes["ov_n"] == "ov_n"
+
+
+def test_monitor_gives_each_copy_its_own_flags():
+    first = dict(zip(harness_ports(), records.monitor("xlow", "vddio_low", "_low").split()[1:-1]))
+    second = dict(zip(harness_ports(), records.monitor("xhigh", "vddio_high", "_high").split()[1:-1]))
+    assert first["vddio_src"] == "vddio_low"
+    assert (first["bor_n"], first["ov_n"]) == ("bor_n_low", "ov_n_low")
+    assert {first["bor_n"], first["ov_n"]}.isdisjoint({second["bor_n"], second["ov_n"]})
 
 
 def test_pwl_keeps_every_point():

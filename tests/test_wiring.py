@@ -62,3 +62,39 @@ def test_command_line(tmp_path):
     garbled = tmp_path / "garbled.spice"
     garbled.write_bytes(b"\xff\xfe\x00C0 outa")
     assert subprocess.run([sys.executable, SCRIPT, garbled], capture_output=True, text=True).returncode != 0
+
+
+def two_pairs(outa_ff, outb_ff, ov_outa_ff, ov_outb_ff):
+    return netlist(outa_ff, outb_ff) + f"C2 ov_outa vss {ov_outa_ff}f\nC3 ov_outb vss {ov_outb_ff}f\n"
+
+
+def test_second_pair_worst_in_both_orders():
+    pairs = [("outa", "outb"), ("ov_outa", "ov_outb")]
+    first_worse = wiring.figures(two_pairs(4.0, 2.0, 3.0, 2.7), pairs)
+    second_worse = wiring.figures(two_pairs(3.0, 2.7, 4.0, 2.0), pairs)
+    assert first_worse["difference_pct"] == pytest.approx(50.0)
+    assert first_worse["difference_ov_outa_pct"] == pytest.approx(10.0)
+    assert second_worse["difference_pct"] == pytest.approx(50.0)
+    assert second_worse["difference_outa_pct"] == pytest.approx(10.0)
+
+
+def test_second_pair_missing_net_fails():
+    with pytest.raises(WiringError, match="ov_outb"):
+        wiring.figures(netlist(2.0, 2.0) + "C2 ov_outa vss 1f\n", [("outa", "outb"), ("ov_outa", "ov_outb")])
+
+
+@pytest.mark.parametrize("word", ["outa", "outa:", "outa:outa", "a:b:c"])
+def test_garbled_pair_fails(word):
+    with pytest.raises(WiringError, match="pair"):
+        wiring.parse_pairs([word])
+
+
+def test_command_line_pairs(tmp_path):
+    path = tmp_path / "ip.spice"
+    path.write_text(two_pairs(2.0, 2.0, 2.0, 1.0))
+    result = subprocess.run([sys.executable, SCRIPT, path, "outa:outb", "ov_outa:ov_outb"], capture_output=True,
+                            text=True)
+    assert result.returncode == 0
+    assert "difference_pct = 50" in result.stdout
+    bad = subprocess.run([sys.executable, SCRIPT, path, "outa-outb"], capture_output=True, text=True)
+    assert bad.returncode != 0

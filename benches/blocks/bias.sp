@@ -19,21 +19,30 @@ Vmeter mirror ibias 0
 Ven enable 0 pulse(0 {vdd} 5u 5n 5n 20u 60u)
 Ren enable en 1k
 
+* Enter window mode halfway through the enable pulse and hold it past en falling
+Vov_en window 0 pwl(0 0 15u 0 15.005u {vdd})
+Rov_en window ov_en 1k
+
 * Reference and input
 Vref vref 0 0.6
 Rref vref inn 10k
 Vin input 0 0.62
 Rin input inp 265k
 Cin inp 0 1.5p
+Vov_in ov_input 0 0.575
+Rov_in ov_input ov_tap 265k
+Cov_in ov_tap 0 1.5p
 
-* Load nbias and en with the comparator
-Xbias en ibias nbias enb vdd 0 sophy_bias
+* Load nbias, en and ov_on with both comparators
+Xbias en ov_en ibias nbias enb ov_on ov_off vdd 0 sophy_bias
 Xcmp inp inn nbias en outa outb vdd 0 sophy_comparator
+Xov_cmp inn ov_tap nbias ov_on ov_outa ov_outb vdd 0 sophy_comparator
 
-* Stand in for the hv gates on enb
+* Stand in for the hv gates on enb and the output stage clamp on ov_off
 Cload_enb enb 0 100f
+Cload_ov_off ov_off 0 20f
 
-.save v(vdd) v(en) v(enb) v(nbias) v(ibias) v(outa) v(outb) i(vdd) i(vmeter)
+.save v(vdd) v(en) v(ov_en) v(ov_on) v(ov_off) v(enb) v(nbias) v(ibias) v(outa) v(outb) i(vdd) i(vmeter)
 
 .control
 set num_threads=1
@@ -85,6 +94,24 @@ meas tran outb_off find v(outb) at=44u
 meas tran supply_off avg i(vdd) from=40u to=44u
 meas tran mirror_off avg i(vmeter) from=40u to=44u
 
+* Check the window gates at the four input combinations
+* At 4, 14, 24 and 34 us en and ov_en are low and low, high and low, high and high, low and high.
+echo "bias: window gates at four input states"
+let gate_errors = 0
+let ov_on_want = vector(4) eq 2
+let probe = 4u + 10u * vector(4)
+let index = 0
+while index < 4
+  let at_time = probe[index]
+  meas tran ov_on_level find v(ov_on) at=$&at_time
+  meas tran ov_off_level find v(ov_off) at=$&at_time
+  meas tran vdd_level find v(vdd) at=$&at_time
+  let on_miss = abs(ov_on_level - ov_on_want[index] * vdd_level) gt 0.1
+  let off_miss = abs(ov_off_level - (1 - ov_on_want[index]) * vdd_level) gt 0.1
+  let gate_errors = gate_errors + on_miss + off_miss
+  let index = index + 1
+end
+
 * Print the figures
 let nbias_on_v = nbias_on
 let supply_on_ua = -1e6 * supply_on
@@ -108,6 +135,7 @@ echo "ibias_off_v = $&ibias_off_v"
 echo "out_off_v = $&out_off_v"
 echo "pd_na = $&pd_na"
 echo "mirror_off_na = $&mirror_off_na"
+echo "gate_errors = $&gate_errors"
 .endc
 
 .end

@@ -34,7 +34,7 @@ Rbottom inp 0 333k
 Cbottom inp 0 1.193p
 
 * Place the blocks under test
-Xbias en ibias nbias enb vdd 0 sophy_bias
+Xbias en 0 ibias nbias enb ov_on ov_off vdd 0 sophy_bias
 Xcmp inp inn nbias en outa outb vdd 0 sophy_comparator
 
 * Load with the output stage gates and wire

@@ -20,12 +20,12 @@ Cenb enb 0 30f
 * Load each shifter with its own divider and a comparator gate on the tap
 xls_high en enb off_high ls_high 0 sophy_level_shifter
 Cwire_high off_high 0 3f
-xdiv_high io_high tap_high off_high enb 0 sophy_divider
+xdiv_high io_high tap_high ov_tap_high off_high enb 0 sophy_divider
 Ctap_high tap_high 0 30f
 
 xls_low en enb off_low ls_low 0 sophy_level_shifter
 Cwire_low off_low 0 3f
-xdiv_low io_low tap_low off_low enb 0 sophy_divider
+xdiv_low io_low tap_low ov_tap_low off_low enb 0 sophy_divider
 Ctap_low tap_low 0 30f
 
 .option method=gear

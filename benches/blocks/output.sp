@@ -29,6 +29,7 @@ Cload bor_n 0 2p
 .tran 1n 12u 0 2n
 
 .control
+set num_threads=1
 save v(vdd) v(bor_n) v(xout.cmp) v(xout.mirn) vmeas#branch
 run
 

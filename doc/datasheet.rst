@@ -1,38 +1,88 @@
-SOPHY brown-out monitor
-=======================
+SOPHY brown-out and window monitor
+==================================
 
 SOPHY watches the 3.3 V I/O rail (VDDIO) of a chip on IHP SG13G2 and pulls
 its active-low flag ``bor_n`` low when the rail falls below 2.90 V. A string
-of matched rppd units divides VDDIO by 9/44, and a comparator compares the tap
-with the 0.6 V reference that you supply. The comparator's hysteresis comes
-from a cross-coupled PMOS load with a beta ratio of 7/5, so the falling trip
-holds within 2 % (2.842 to 2.958 V) over process, supply, temperature and
-mismatch without trim. While ``en`` is low the divider is open, the bias is
-clamped and the flag is asserted.
+of matched rppd units divides VDDIO by 27/132 (9/44), and a comparator
+compares the tap with the 0.6 V reference that you supply. The comparator's
+hysteresis comes from a cross-coupled PMOS load with a beta ratio of 7/5, so
+the falling trip holds within 2 % (2.842 to 2.958 V) over process, supply,
+temperature and mismatch without trim. While ``en`` is low the divider is
+open, the bias is clamped and the flag is asserted.
+
+In window mode (``ov_en`` high) a second comparator, a copy of the first with
+its inputs exchanged, watches a second tap of the same string (23/132) and
+pulls ``ov_n`` low while VDDIO is above 3.484 V. ``ov_n`` is asserted only by
+a measured overvoltage, so you can wire it to a protective shutdown: it is
+high while the monitor or window mode is off, and a mode change never pulses
+it.
 
 Block diagram
 -------------
 
 ::
 
-              +----------------+  top_off   +-------------------------------+
-    en ------>| level shifter  |----------->| divider: hv switch, 35 Ru,    |
-    vddio --->| (sg13_hv)      |            | tap, 9 Ru, hv clamp, MIM comp.|
-              +----------------+            +---------------+---------------+
-                    ^ en, enb                               | tap
-              +-----+----------+   nbias    +---------------v---------------+
-    ibias --->| bias, enable   |----------->| comparator: NMOS pair, diode  |<--- vref
-    en ------>| (sg13_lv)      |            | loads, cross-coupled loads    |
-              +-----+----------+            +---------------+---------------+
-                    | en, enb                               | outa, outb
-                    |                       +---------------v---------------+
-                    +---------------------->| output: mirrors, push-pull    |---> bor_n
-                                            | cmp node, NAND with en, INV   |     (2 pF)
-                                            +-------------------------------+
+              +----------------+  top_off   +-----------------------------------+
+    en ------>| level shifter  |----------->| divider: hv switch, 105 Ru, tap,  |
+    vddio --->| (sg13_hv)      |            | 4 Ru, ov_tap, 23 Ru, hv clamp, MIM|
+              +----------------+            +--------+------------------+-------+
+                    ^ en, enb                   tap |           ov_tap |
+              +-----+----------+  nbias  +----------v-------+  +-------v----------+
+    ibias --->| bias, enable,  |-------->| comparator       |  | comparator,      |<--- vref
+    en ------>| en AND ov_en   |-------->| inp tap, inn vref|  | inp vref, inn    |
+    ov_en --->| (sg13_lv)      | ov_on   +----------+-------+  | ov_tap           |
+              +-----+----------+ ov_off             |          +-------+----------+
+                    | en, enb          +------------v-----+  +---------v--------+
+                    +----------------->| output: NAND with|  | output: clamps to|---> ov_n
+                                       | en, INV          |  | no overvoltage   |     (2 pF)
+                                       +---------+--------+  +------------------+
+                                                 +----------------------------------> bor_n (2 pF)
 
-Only sg13_hv devices touch a node derived from VDDIO above 1.32 V. The tap is
-the one such node that reaches an sg13_lv gate, and it stays below 9/44 of
-3.6 V (0.736 V).
+Only sg13_hv devices touch a node derived from VDDIO above 1.32 V. The two taps
+are the only such nodes that reach an sg13_lv gate, and they stay below 27/132
+of 3.65 V (0.747 V).
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``en``
+     - ``ov_en``
+     - Divider
+     - Brown-out comparator
+     - Overvoltage comparator
+     - ``bor_n``
+     - ``ov_n``
+   * - low
+     - any
+     - open, tap clamped
+     - off, clamped
+     - off, clamped to its no-overvoltage side
+     - low
+     - high
+   * - high
+     - low
+     - on
+     - on
+     - off, clamped to its no-overvoltage side
+     - brown-out flag
+     - high
+   * - high
+     - high
+     - on
+     - on
+     - on
+     - brown-out flag
+     - overvoltage flag
+
+``bor_n`` fails safe: it is asserted whenever the IP cannot vouch for the
+rail. ``ov_n`` is the opposite, because every way into window mode starts
+from "no overvoltage". If you enable window mode during a real overvoltage,
+``ov_n`` gives one asserting edge. The product of ``en`` and ``ov_en`` is made
+inside the IP, so you can change ``ov_en`` at any time. The brown-out trip is
+the same in both modes within 0.002 mV at VDDIO.
 
 Pins
 ----
@@ -68,10 +118,18 @@ Pins
      - input
      - vdd domain
      - Active-high enable.
+   * - ``ov_en``
+     - input
+     - vdd domain
+     - Active-high window mode.
    * - ``bor_n``
      - output
      - vdd domain
      - Active-low brown-out flag, rated for 2 pF.
+   * - ``ov_n``
+     - output
+     - vdd domain
+     - Active-low overvoltage flag, rated for 2 pF.
 
 Operating conditions
 --------------------
@@ -103,7 +161,7 @@ Operating conditions
      - -40 C
      - 27 C
      - 125 C
-   * - Load on ``bor_n``
+   * - Load on ``bor_n`` and on ``ov_n``
      -
      - 2 pF
      -
@@ -143,9 +201,10 @@ from ``signoff sim signoff/sophy.toml references --corner
 typical,slow_cold,fast_hot`` of 2026-12-25 on the extracted IP.
 
 The trip figures leave out the error of your reference. Each millivolt of
-error on ``vref`` moves both VDDIO trips by 44/9 mV (4.9 mV). Every figure
-below was measured with ``vref`` fed through 10 kOhm, ``en`` driven through
-1 kOhm with 5 ns edges, and ``ibias`` taken from a PMOS mirror of 4/4 um
+error on ``vref`` moves both brown-out trips by 44/9 mV (4.9 mV) and both
+overvoltage trips by 132/23 mV (5.7 mV). Every figure
+below was measured with ``vref`` fed through 10 kOhm, ``en`` and ``ov_en``
+driven through 1 kOhm with 5 ns edges, and ``ibias`` taken from a PMOS mirror of 4/4 um
 sg13_lv devices on ``vdd``.
 
 The corners of the characterisation are these:
@@ -183,8 +242,9 @@ Electrical characteristics
 
 The figures come from the CI run of 2026-12-25 (``signoff run
 signoff/sophy.toml``). In that run every bench simulates the flat extraction
-of the whole IP, with the devices, wiring capacitance and routes of all five
-blocks and of the top cell. Minimum and maximum are
+of the whole IP, with the devices, wiring capacitance and routes of all six
+blocks and of the top cell. The specification's rows run in brown-out mode
+(``ov_en`` low), and the overvoltage rows in window mode. Minimum and maximum are
 taken over the three corners, and for the trip over the mean ± 3 sigma of 30
 mismatch samples at each corner. Typical is the typical corner, which for the
 trip is the mean of its 30 samples.
@@ -200,26 +260,26 @@ trip is the mean of its 30 samples.
      - Specification
      - Source and run
    * - Falling VDDIO trip, mean ± 3 sigma of 30 samples
-     - 2.872 V (fast_hot)
-     - 2.897 V
-     - 2.922 V (slow_cold)
+     - 2.871 V (fast_hot)
+     - 2.898 V
+     - 2.926 V (slow_cold)
      - 2.842 to 2.958 V
      - extracted IP, CI 2026-12-25
    * - Sigma of the falling trip over mismatch, at VDDIO
-     - 6.23 mV (slow_cold)
-     - 6.29 mV
-     - 6.31 mV (fast_hot)
+     - 7.07 mV (slow_cold)
+     - 7.14 mV
+     - 7.14 mV (fast_hot)
      -
      - extracted IP, CI 2026-12-25
    * - Hysteresis width at the comparator input
-     - 11.46 mV (slow_cold)
+     - 11.47 mV (slow_cold)
      - 14.29 mV
-     - 16.52 mV (fast_hot)
+     - 16.53 mV (fast_hot)
      - 8 to 20 mV (stretch 12 to 16 mV, missed at slow_cold and fast_hot)
      - extracted IP, CI 2026-12-25
    * - Hysteresis at VDDIO (width times 44/9)
-     - 56.0 mV
-     - 69.8 mV
+     - 56.1 mV
+     - 69.9 mV
      - 80.8 mV
      -
      - from the row above
@@ -230,15 +290,15 @@ trip is the mean of its 30 samples.
      - 2.0 mV or less (stretch 1.5 mV, met)
      - extracted IP, CI 2026-12-25
    * - Response into 2 pF, VDDIO step to 98 mV below the falling trip (20 mV at the comparator input)
-     - 75.2 ns (slow_cold)
-     - 86.3 ns
-     - 91.2 ns (fast_hot)
+     - 73.9 ns (slow_cold)
+     - 85.2 ns
+     - 90.5 ns (fast_hot)
      - 300 ns or less
      - extracted IP, CI 2026-12-25
    * - Release into 2 pF, VDDIO step to 98 mV above the rising trip
-     - 80.2 ns (slow_cold)
-     - 95.5 ns
-     - 108.7 ns (fast_hot)
+     - 79.6 ns (slow_cold)
+     - 95.1 ns
+     - 107.8 ns (fast_hot)
      -
      - extracted IP, CI 2026-12-25
    * - Total power at VDDIO 3.3 V and ``vdd`` 1.2 V, divider and bias current included
@@ -250,43 +310,43 @@ trip is the mean of its 30 samples.
    * - Power-down current from VDDIO, ``vdd`` and ``ibias`` at 125 C
      -
      -
-     - 18.8 nA (fast_hot)
+     - 36.6 nA (fast_hot)
      -
      - extracted IP, CI 2026-12-25
    * - ``bor_n`` correct after ``en`` rises, VDDIO healthy
-     - 69.4 ns (fast_hot)
-     - 86.7 ns
-     - 93.1 ns (slow_cold)
+     - 76.3 ns (fast_hot)
+     - 101.5 ns
+     - 115.4 ns (slow_cold)
      - 2 us or less
      - extracted IP, CI 2026-12-25
    * - ``bor_n`` asserted after ``en`` falls, VDDIO healthy
      - 1.6 ns (fast_hot)
-     - 2.4 ns
+     - 2.5 ns
      - 4.0 ns (slow_cold)
      -
      - extracted IP, CI 2026-12-25
    * - ``bor_n`` after ``en`` rises with VDDIO at 2.7 V
-     - 0.75 uV (slow_cold)
-     - 0.94 uV
-     - 3.3 uV (fast_hot)
+     - 1.07 uV (slow_cold)
+     - 1.29 uV
+     - 3.75 uV (fast_hot)
      - 0.1 V or less
      - extracted IP, CI 2026-12-25
    * - ``bor_n`` after ``en`` rises with VDDIO at 2.91 V and 2.935 V, between the trips
-     - 0.77 uV (slow_cold)
-     - 0.94 uV
-     - 3.3 uV (fast_hot)
+     - 1.07 uV (slow_cold)
+     - 1.29 uV
+     - 3.76 uV (fast_hot)
      - 0.1 V or less (own row)
      - extracted IP, CI 2026-12-25
    * - ``bor_n`` while ``en`` is low
-     - 0.21 uV
-     - 0.22 uV
-     - 2.7 uV (fast_hot)
+     - 0.35 uV
+     - 0.39 uV
+     - 2.81 uV (fast_hot)
      - 0.1 V or less
      - extracted IP, CI 2026-12-25
    * - ``bor_n`` before its release on a VDDIO ramp from 0 to 3.6 V in 5 us and in 200 us
      - 0.001 uV
      - 0.017 uV
-     - 2.5 uV (fast_hot)
+     - 2.50 uV (fast_hot)
      - 0.1 V or less
      - extracted IP, CI 2026-12-25
    * - ``bor_n`` edges on a down-up ramp with 20 mV peak-to-peak ripple at 50 kHz and 1 MHz
@@ -307,11 +367,11 @@ trip is the mean of its 30 samples.
      - 1.32 V
      - 1.32 V or less
      - extracted IP, CI 2026-12-25
-   * - Highest voltage across one sg13_lv device during the ``en`` edges
-     - 1.154 V (slow_cold)
-     - 1.318 V
-     - 1.385 V (fast_hot)
-     - 1.32 V or less (own row, not met at fast_hot)
+   * - Highest voltage across one sg13_lv device during the ``en`` and ``ov_en`` edges
+     - 1.276 V
+     - 1.276 V
+     - 1.383 V (fast_hot), 1.335 V (slow_cold)
+     - 1.32 V or less (own row, not met at slow_cold and fast_hot)
      - extracted IP, CI 2026-12-25
    * - Wrong flag states over the mission profile (power-up, dip to 2.7 V, enable cycle, power-down)
      - 0
@@ -321,31 +381,135 @@ trip is the mean of its 30 samples.
      - extracted IP, CI 2026-12-25
    * - Whole IP area, bounding box
      -
-     - 13974 um2
+     - 19732 um2
      -
      -
      - drawn layout, CI 2026-12-25
 
 The mismatch sigma of the midpoint is taken at the tap, where 1.10 mV is
-5.4 mV at VDDIO, so most of the 6.29 mV trip sigma comes from the comparator.
-The stretch width of 12 to 16 mV is missed at slow_cold (11.46 mV) and at fast_hot (16.52 mV). The
-width grows with temperature and with supply, and its spread over the corners
-(16.52/11.46 = 1.44) is wider than the ratio of that window (16/12). The
-binding window of 8 to 20 mV is met with at least 3.4 mV to spare.
+5.4 mV at VDDIO, so most of the 7.14 mV trip sigma comes from the comparator.
+The rest comes from the divider, whose 132 shorter units carry more contact
+resistance and mismatch than the 44 units of the first release (6.29 mV).
+The stretch width of 12 to 16 mV is missed at slow_cold (11.47 mV) and at
+fast_hot (16.53 mV). The width grows with temperature and with supply, and its
+spread over the corners (16.53/11.47 = 1.44) is wider than the ratio of that
+window (16/12). The binding window of 8 to 20 mV is met with at least 3.4 mV
+to spare.
 
-At the typical corner the divider draws 2.04 uA from VDDIO and the core
-2.15 uA from ``vdd``, besides the 1 uA bias input. At fast_hot, where VDDIO is
+The window monitor's rows are the project's own. They come from the same CI
+run, in window mode, on the extracted IP:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 17 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Limit
+     - Source and run
+   * - Rising overvoltage VDDIO trip, mean ± 3 sigma of 30 samples
+     - 3.460 V (slow_cold)
+     - 3.487 V
+     - 3.512 V (fast_hot)
+     - 3.415 to 3.554 V
+     - extracted IP, CI 2026-12-25
+   * - Sigma of the rising overvoltage trip over mismatch, at VDDIO
+     - 6.20 mV (slow_cold)
+     - 6.25 mV
+     - 6.38 mV (fast_hot)
+     -
+     - extracted IP, CI 2026-12-25
+   * - Overvoltage hysteresis width at its comparator input
+     - 11.47 mV (slow_cold)
+     - 14.32 mV
+     - 16.57 mV (fast_hot)
+     - 8 to 20 mV
+     - extracted IP, CI 2026-12-25
+   * - Overvoltage hysteresis at VDDIO (width times 132/23)
+     - 65.9 mV
+     - 82.2 mV
+     - 95.1 mV
+     -
+     - from the row above
+   * - Response of ``ov_n`` into 2 pF, VDDIO step to 114.8 mV above the rising trip (20 mV at the comparator input)
+     - 77.0 ns (slow_cold)
+     - 91.6 ns
+     - 102.2 ns (fast_hot)
+     - 300 ns or less
+     - extracted IP, CI 2026-12-25
+   * - Release of ``ov_n`` into 2 pF, VDDIO step to 114.8 mV below the falling trip
+     - 87.6 ns (slow_cold)
+     - 103.3 ns
+     - 114.6 ns (fast_hot)
+     -
+     - extracted IP, CI 2026-12-25
+   * - Total power in window mode at VDDIO 3.3 V and ``vdd`` 1.2 V
+     -
+     - 13.0 uW
+     -
+     - 20 uW or less
+     - extracted IP, CI 2026-12-25
+   * - Power-down current with ``ov_en`` high, at 125 C
+     -
+     -
+     - 38.6 nA (fast_hot)
+     -
+     - extracted IP, CI 2026-12-25
+   * - Largest dip of either flag at the ``ov_en`` edges (VDDIO 3.3 V) and when ``en`` rises with ``ov_en`` high
+     - 1.6 mV (slow_cold)
+     - 2.0 mV
+     - 2.6 mV (fast_hot)
+     - 0.1 V or less
+     - extracted IP, CI 2026-12-25
+   * - ``ov_n`` edges when ``en`` rises with ``ov_en`` high and VDDIO at 3.6 V
+     - 1
+     - 1
+     - 1
+     - exactly 1
+     - extracted IP, CI 2026-12-25
+   * - Time ``ov_n`` is wrong while the overvoltage tap sweeps 0 to 0.75 V and back
+     - 0 us
+     - 0 us
+     - 0 us
+     - 0 us
+     - block extractions, CI 2026-12-25
+   * - Brown-out falling trip in window mode against brown-out mode, at VDDIO
+     - 0.00003 mV
+     - 0.00003 mV
+     - 0.0018 mV (fast_hot)
+     - 1 mV or less
+     - extracted IP, CI 2026-12-25
+   * - Wrong states of either flag over the window-mode mission profile
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted IP, CI 2026-12-25
+
+The overvoltage response bench is the one bench that takes VDDIO above the
+3.6 V top of the monitored range, to the rising trip plus 114.8 mV (at most
+3.61 V in the CI run). The benches that judge ``ov_n`` released hold VDDIO at 3.3 V,
+because the slow_cold and fast_hot corners put VDDIO at 3.6 V, above the
+overvoltage trip.
+
+At the typical corner the divider draws 2.03 uA from VDDIO and the core
+2.15 uA from ``vdd``, besides the 1 uA bias input. Window mode adds the
+second comparator's 2 uA tail and its output stage, 13.0 uW in all. At fast_hot, where VDDIO is
 3.6 V and ``vdd`` 1.32 V, the same testbench prints 13.3 uW, which is not
 judged.
 
 The settled states keep every sg13_lv device within the 1.32 V of the
-specification, but the ``en`` edges do not at fast_hot. When ``en`` rises, the
-divider's switch closes and the tap steps by about 0.7 V within 2 ns, and the
-gate-drain capacitance of the input pair lifts ``outa`` about 60 mV above
-``vdd`` for a few nanoseconds, before the tail current has started. The input
-pair's drain junctions and the gate of the output mirror see 1.385 V. When
-``en`` falls, the stack node of the output NAND undershoots ground while its
-output is at ``vdd``. This is an open item of the design.
+specification, but the ``en`` edges do not at slow_cold and fast_hot. When
+``en`` rises, the divider's switch closes and the tap steps by about 0.7 V
+within 2 ns, and the gate-drain capacitance of the input pair lifts ``outa``
+(and ``ov_outb`` in window mode) about 80 mV above ``vdd`` for a few
+nanoseconds, before the tail current has started. The input pair's drain
+junctions see 1.383 V at fast_hot. When ``en`` falls with the flag released
+at slow_cold, ``en`` turns the NAND's upper device off before the clamp pulls
+``cmp`` low, and the floating stack node between them is pulled 0.25 V below
+ground (1.335 V). This is an open item of the design.
 
 Each drawn block, and the whole IP, was also checked on its own in the CI run
 of 2026-12-25 (``signoff run signoff/sophy_core.toml``). Every cell passes
@@ -361,20 +525,24 @@ three corners on the cell's extraction:
      - Result
      - Limit
    * - sophy_divider
-     - Tap error against 9/44 of the pin voltage, 100 ns to 2 us after a 98 mV VDDIO step from 3.0 V
-     - 0.90 mV (slow_cold)
+     - Tap error against 27/132 of the pin voltage, 100 ns to 2 us after a 98 mV VDDIO step from 3.0 V
+     - 0.59 mV (slow_cold)
+     - 2 mV or less
+   * - sophy_divider
+     - Overvoltage tap error against 23/132 of the pin voltage, on the same step
+     - 0.44 mV (slow_cold)
      - 2 mV or less
    * - sophy_level_shifter
      - Both ``top_off`` edges within 0.1 V of their final level, at VDDIO 3.6 V and 1.8 V
-     - 21.7 ns (fast_hot)
+     - 21.4 ns (fast_hot)
      - 500 ns or less
    * - sophy_bias
-     - ``nbias`` within 1 % of its final level after ``en`` rises
-     - 60.1 ns (fast_hot)
+     - ``nbias`` within 1 % of its final level after ``en`` rises, window mode, both cores on ``nbias``
+     - 145.7 ns (fast_hot)
      - 500 ns or less
    * - sophy_comparator
      - Hysteresis width of the core alone, loaded by the output stage
-     - 11.46 to 16.52 mV over the corners
+     - 11.47 to 16.52 mV over the corners
      - 8 to 20 mV
    * - sophy_comparator
      - Tail mirror Vds at a 0.59 V common mode, and the tail current change for 100 mV more, slow_cold
@@ -386,11 +554,19 @@ three corners on the cell's extraction:
      - 2 % or less
    * - sophy_output
      - Both ``bor_n`` edges into 2 pF after the load currents switch between 2 uA and 0.1 uA
-     - 24.7 ns (fast_hot)
+     - 24.2 ns (fast_hot)
      - 50 ns or less
+   * - sophy_ov_output
+     - Both ``ov_n`` edges into 2 pF after the load currents switch between 2 uA and 0.1 uA
+     - 26.4 ns (fast_hot)
+     - 50 ns or less
+   * - sophy_ov_output
+     - Lowest ``ov_n`` below ``vdd`` after ``ov_on`` rises, load currents on the no-overvoltage side
+     - 0.03 mV (fast_hot)
+     - 0.1 V or less
    * - sophy
-     - Difference of the wiring capacitance of ``outa`` and ``outb``, routes to the output stage included
-     - 0.22 % (34.5 and 34.6 fF)
+     - Largest difference of the wiring capacitance of ``outa`` and ``outb`` of either core, routes to the output stages included
+     - 0.24 % (34.50 and 34.58 fF), 0.23 % for the overvoltage core
      - 2 % or less
    * - sophy
      - Wrong flag states over the mission profile
@@ -400,13 +576,15 @@ three corners on the cell's extraction:
 Area
 ----
 
-The whole IP measures 148.77 x 93.93 um (13974 um2) over its bounding box, and
-its pins lie on that edge. The divider takes half of it: one row of 46 rppd
-bars of 0.5 x 72 um, whose nine lower-arm units sit in the middle so both arms
-share a centroid, with the three MIM capacitors in a column beside the row.
-The bias, the comparator core and the output stage are stacked on one centre
-line beside the divider, and the level shifter sits at the divider's switch
-end in an NWell of its own on VDDIO.
+The whole IP measures 210.07 x 93.93 um (19732 um2) over its bounding box, and
+its pins lie on that edge. The divider takes most of it: one row of 134 rppd
+bars of 0.5 x 24 um, whose 23 lower-arm units sit in the middle with the four
+units between the taps beside them, so the arms of both taps share the row's
+centre, and its five MIM capacitors under the row. The bias, the brown-out
+core and its output stage are stacked on one centre line beside the divider,
+and the overvoltage core and its output stage above them on the same line,
+mirrored left to right. The level shifter sits at the divider's switch end in
+an NWell of its own on VDDIO.
 
 .. list-table::
    :header-rows: 1
@@ -415,8 +593,8 @@ end in an NWell of its own on VDDIO.
      - Size
      - Area
    * - sophy_divider
-     - 80.50 x 87.76 um
-     - 7065 um2
+     - 138.80 x 87.76 um
+     - 12181 um2
    * - sophy_comparator
      - 46.92 x 25.94 um
      - 1217 um2
@@ -426,19 +604,23 @@ end in an NWell of its own on VDDIO.
    * - sophy_output
      - 19.12 x 7.30 um
      - 140 um2
+   * - sophy_ov_output
+     - 19.12 x 7.30 um
+     - 140 um2
    * - sophy_level_shifter
      - 10.20 x 8.70 um
      - 89 um2
    * - sophy (whole IP)
-     - 148.77 x 93.93 um
-     - 13974 um2
+     - 210.07 x 93.93 um
+     - 19732 um2
 
 ``make layout`` writes the GDS of every cell to ``build/layout`` and the LEF
 abstract of the whole IP to ``build/lef/sophy.lef`` (outline, each pin on its
 own metal, and an obstruction over the outline on every metal that the IP
 uses). The pins ``vddio`` (Metal2) and ``en`` (Metal3) leave at the top and
-bottom of the left side, ``ibias`` (Metal3) and ``vss`` (Metal2) at the
-bottom, and ``vref``, ``vdd`` and ``bor_n`` (Metal2) on the right.
+bottom of the left side, ``ibias`` (Metal3), ``ov_en`` (Metal3) and ``vss``
+(Metal2) at the bottom, and ``vref``, ``vdd``, ``bor_n`` and ``ov_n``
+(Metal2) on the right.
 
 .. figure:: sophy_layout.png
    :alt: Layout of the whole IP
@@ -458,12 +640,17 @@ opens the divider's hv PMOS switch, and an hv NMOS clamps the tap to ground.
 The bias gates are clamped, the series switch opens ``ibias`` so that your
 mirror saturates instead of passing 1 uA, and an hv switch under the tail
 mirror opens the comparator. ``bor_n`` is asserted through the NAND with
-``en``.
+``en``. The overvoltage side is off too, because ``ov_on`` is the product of
+``en`` and ``ov_en``: its tail switch is open, its load nodes and ``cmp`` are
+clamped to ``vdd`` and its mirror gate to ``vss``, and ``ov_n`` is high. With
+``en`` high and ``ov_en`` low the overvoltage side stays in that state.
 
-The power-down current, summed over VDDIO, ``vdd`` and ``ibias``, is 18.8 nA
+The power-down current, summed over VDDIO, ``vdd`` and ``ibias``, is 36.6 nA
 at 125 C (fast_hot: ff, ``vdd`` 1.32 V, VDDIO 3.6 V) in the CI run of
-2026-12-25, from the extracted IP. The same testbench prints 0.25 nA at the
-typical corner. It was not run at slow_cold.
+2026-12-25, from the extracted IP, and 38.6 nA with ``ov_en`` high. It was
+18.8 nA before the window monitor: its second core, output stage and mode
+gates leak at 125 C. The same testbench prints 0.52 nA at the typical corner.
+It was not run at slow_cold.
 
 Timing
 ------
@@ -479,7 +666,7 @@ Enable, with VDDIO above the rising trip and with VDDIO at 2.7 V::
     (2.7 V)
 
 ``t_en`` is measured from ``en`` at ``vdd``/2 to the last rising edge of
-``bor_n``, and is 69 to 93 ns over the corners against the 2 us
+``bor_n``, and is 76 to 115 ns over the corners against the 2 us
 specification. With VDDIO at 2.7 V the flag stays asserted, and so it does
 with VDDIO between the trips (2.91 V and 2.935 V), because the IP comes out
 of power-down with the flag asserted and releases it only above the rising
@@ -497,24 +684,55 @@ Brown-out, with ``vdd`` present and ``en`` high::
                          |<--->|                       |<--->|
                           t_resp                        t_rel
 
-``V_F`` is the falling trip (2.872 to 2.922 V over the corners and
+``V_F`` is the falling trip (2.871 to 2.926 V over the corners and
 mismatch). ``V_R`` lies above it by the hysteresis at VDDIO (56 to 81 mV).
-``t_resp`` is the response row, 75 to 91 ns for a step to 98 mV below
-``V_F``, and ``t_rel`` is 80 to 109 ns for a step to 98 mV above ``V_R``.
+``t_resp`` is the response row, 74 to 91 ns for a step to 98 mV below
+``V_F``, and ``t_rel`` is 80 to 108 ns for a step to 98 mV above ``V_R``.
 The response to a smaller or slower excursion is not characterised here. On a
 rising VDDIO ramp from 0 V the flag stays asserted, without a glitch, until
 ``V_R``. A ramp through both trips that carries 20 mV
 peak-to-peak ripple at 50 kHz or 1 MHz gives one edge at each trip.
 
+Window mode, with ``en`` and ``ov_en`` high::
+
+    VDDIO  ....................../------------\...........................
+    V_OR   ...................../..............\.......................... rising overvoltage trip
+    V_OF   ..................../................\......................... falling overvoltage trip
+           ------------------/                  \-------------------------
+    ov_n   ----------------------\                  /------------------------
+                                  \________________/
+                           |<--->|                |<--->|
+                           t_ov                    t_ovrel
+    bor_n  ------------------------------------------------------------------
+
+``V_OR`` is the rising overvoltage trip (3.460 to 3.512 V over the corners and
+mismatch), and ``V_OF`` lies below it by 66 to 95 mV. ``t_ov`` is 77 to
+102 ns for a step to 114.8 mV above ``V_OR``, and ``t_ovrel`` is 88 to 115 ns
+for a step to 114.8 mV below ``V_OF``. ``bor_n`` does not move. When
+``ov_en`` rises or falls with VDDIO inside the window, or ``en`` rises with
+``ov_en`` high, neither flag dips by more than 2.6 mV. When ``en`` or
+``ov_en`` rises during an overvoltage, ``ov_n`` falls once, about 90 ns later.
+When ``ov_en`` falls during an overvoltage, ``ov_n`` rises within a few
+nanoseconds.
+
+.. figure:: window_flags.png
+   :alt: VDDIO, en, ov_en, bor_n and ov_n over the window-mode mission profile
+
+   Window-mode mission profile at the typical corner: VDDIO up to 3.3 V, en
+   rising with ov_en high, an overvoltage to 3.6 V, a dip to 2.7 V, an
+   overvoltage with window mode off, window mode switched on during it, and
+   VDDIO down. CI run of 2026-12-25, window_function bench, extracted IP.
+
 Curves
 ------
 
 .. figure:: trip_corners.png
-   :alt: Falling trip at each corner with its 3 sigma band
+   :alt: Both trips at each corner with their 3 sigma bands
 
-   Falling VDDIO trip at each corner, mean and 3 sigma band of 30 mismatch
-   samples, against the 2.842 and 2.958 V limits. CI run of 2026-12-25,
-   extracted IP.
+   Rising overvoltage trip (upper) and falling brown-out trip (lower) at each
+   corner, mean and 3 sigma band of 30 mismatch samples, against the limits
+   of 3.415 to 3.554 V and 2.842 to 2.958 V. CI run of 2026-12-25, extracted
+   IP.
 
 The two hysteresis curves and the response waveform come from ``make
 curves``, run on 2026-12-25, which calls ``signoff sim signoff/sophy.toml
@@ -565,13 +783,13 @@ above it. It leaves the waveform of both steps in its run folder as
 ``response.txt`` (time, VDDIO and ``bor_n``), here
 ``build/curves/response/spec/response/typical/response.txt``, and the picture
 shows the falling one. The delay is timed from the middle of the step to
-``bor_n`` at ``vdd``/2, and reads 86 ns, the same as in the CI run.
+``bor_n`` at ``vdd``/2, and reads 85 ns, the same as in the CI run.
 
 Behavioural model
 -----------------
 
-For system simulations you can replace the comparator and output stage with
-a Verilog-A model, ``model/sophy_comparator.va`` (module
+For system simulations you can replace each comparator and its output stage
+with a Verilog-A model, ``model/sophy_comparator.va`` (module
 ``sophy_comparator_va``). Its hysteresis comes from a smooth internal state
 with positive feedback, so it has no discontinuous event. Compile it with
 OpenVAF and load it in ngspice before the circuit is read, together with the
@@ -588,15 +806,22 @@ kit's own compiled models (``psp103``, ``psp103_nqs``, ``r3_cmc`` and
 top cell ``sophy`` and stands in for it. The divider, level shifter and bias
 stay transistors, so your deck must include the kit's models and
 ``cells/sophy_divider.spice``, ``cells/sophy_level_shifter.spice`` and
-``cells/sophy_bias.spice``. The comparator and output stage are one
-instance of the model card ``sophy_cmp``, which your deck defines::
+``cells/sophy_bias.spice``. Each comparator and its output stage are one
+instance of a model card that your deck defines: ``sophy_cmp`` for the
+brown-out side and ``sophy_ov_cmp`` for the overvoltage side, whose inputs
+are exchanged as in the transistors. The parameter ``held`` sets the state
+while the card's enable is low: -1 holds the flag low (brown-out, the
+default) and 1 holds it high (overvoltage)::
 
-    .model sophy_cmp sophy_comparator_va vfall=-7.26m vrise=7.21m delay=92.1n
-    xmon vddio vdd vss vref ibias en bor_n sophy_model
+    .model sophy_cmp sophy_comparator_va vfall=-7.26m vrise=7.21m delay=91.6n held=-1
+    .model sophy_ov_cmp sophy_comparator_va vfall=-7.30m vrise=7.33m delay=99.0n held=1
+    xmon vddio vdd vss vref ibias en ov_en bor_n ov_n sophy_model
 
-The model bench (``signoff sim signoff/sophy.toml model``) fits a card at
-each corner and leaves it in its run folder as ``sophy_comparator.model``.
-The fitted cards of its runs of 2026-12-25 on the extracted blocks are these:
+The model bench (``signoff sim signoff/sophy.toml model``) fits both cards at
+each corner and leaves them in its run folder as ``sophy_comparator.model``.
+The fitted cards of the CI run of 2026-12-25 on the extracted blocks are
+these (``vfall`` and ``vrise`` are ``inp`` minus ``inn``, so for the
+overvoltage card they are ``vref`` minus the overvoltage tap):
 
 .. list-table::
    :header-rows: 1
@@ -618,18 +843,36 @@ The fitted cards of its runs of 2026-12-25 on the extracted blocks are these:
      - 8.32 mV
    * - ``delay``
      - from a step 20 mV past the falling trip to ``bor_n`` at ``vdd``/2
-     - 92.1 ns
-     - 79.7 ns
-     - 96.7 ns
+     - 91.6 ns
+     - 79.4 ns
+     - 96.5 ns
+   * - ``vfall`` of ``sophy_ov_cmp``
+     - ``vref`` minus the overvoltage tap at the rising overvoltage trip
+     - -7.30 mV
+     - -5.89 mV
+     - -8.45 mV
+   * - ``vrise`` of ``sophy_ov_cmp``
+     - ``vref`` minus the overvoltage tap at the falling overvoltage trip
+     - 7.33 mV
+     - 5.90 mV
+     - 8.49 mV
+   * - ``delay`` of ``sophy_ov_cmp``
+     - from a step 20 mV past the rising overvoltage trip to ``ov_n`` at ``vdd``/2
+     - 99.0 ns
+     - 83.8 ns
+     - 109.2 ns
 
-The model holds its state at the asserted side while ``en`` is low, so it
-comes out of power-down with the flag asserted, as the transistors do. Note
-that it follows the transistors less well when ``en`` rises with VDDIO
-between the trips: the tap overshoots by a few millivolts for tens of
-nanoseconds after the divider's switch closes, which the transistors ride out
-and the model can follow past the rising trip. In the model bench's run of
-this case (``band_flag_v``) the model kept the flag asserted at typical and
-fast_hot and released it at slow_cold.
+The brown-out card holds its state at the asserted side while ``en`` is low,
+so it comes out of power-down with the flag asserted, as the transistors do.
+The overvoltage card holds its state at the released side while ``ov_on`` is
+low, and the model bench checks that its ``ov_n`` stays high with ``en`` low
+and with ``ov_en`` low (``ov_off_flag_v``, 0.3 uV at most). Note that the
+model follows the transistors less well when ``en`` rises with VDDIO between
+the brown-out trips: the two-tap divider settles in about 0.85 us after its
+switch closes, and its tap stays above the rising trip for longer than the
+card's delay, which the transistors ride out and the model follows. In the
+model bench's run of this case (``band_flag_v``) the model released the flag
+at typical and slow_cold and kept it asserted at fast_hot.
 
 The model draws no supply current and drives ``bor_n`` through 10 Ohm, so
 take power and edge shapes from the transistor figures. Its delay does not
@@ -648,6 +891,8 @@ model on the same ramp and step, and moves the card by the model's own error
 once. Then it runs the trip testbench's whole-monitor ramp twice, once on
 transistors and once with the model in place of the comparator and output
 stage, and compares the falling trips at the tap, read 1 us before the edge.
+It does the same for the overvoltage side in window mode, on the overvoltage
+trip testbench's ramp, and compares the rising trips at the overvoltage tap.
 
 .. list-table::
    :header-rows: 1
@@ -658,19 +903,34 @@ stage, and compares the falling trips at the tap, read 1 us before the edge.
      - fast_hot
      - Limit
    * - Falling trip, model against transistors
-     - 0.013 mV
-     - 0.006 mV
+     - 0.008 mV
+     - 0.002 mV
      - 0.008 mV
      - 1.0 mV or less
    * - Width of the model on the whole-monitor ramp
-     - 14.30 mV
-     - 11.50 mV
-     - 16.51 mV
+     - 14.29 mV
+     - 11.47 mV
+     - 16.53 mV
      - 8 to 20 mV (own row)
    * - Delay, model against transistors, on the step
-     - 0.024 ns
-     - 0.049 ns
-     - 0.052 ns
+     - 0.18 ns
+     - 0.25 ns
+     - 0.06 ns
+     - not judged
+   * - Rising overvoltage trip, model against transistors
+     - 0.008 mV
+     - 0.006 mV
+     - 0.014 mV
+     - 1.0 mV or less (own row)
+   * - Width of the overvoltage model on its whole-monitor ramp
+     - 14.32 mV
+     - 11.48 mV
+     - 16.59 mV
+     - not judged
+   * - Overvoltage delay, model against transistors, on the step
+     - 0.27 ns
+     - 0.22 ns
+     - 0.23 ns
      - not judged
 
 These figures come from the model bench in the CI run of 2026-12-25. Its transistor runs use the extracted blocks, joined by the
@@ -682,8 +942,9 @@ Records
 -------
 
 The records below are too long for CI and run on the behavioural model at
-the typical corner. ``make records`` ran them on 2026-12-25, before the
-divider, level shifter, bias and output stage were drawn, with the card that
+the typical corner, in brown-out mode. ``make records`` ran them on
+2026-12-25, before the divider, level shifter, bias and output stage were
+drawn and before the window monitor was added, with the card that
 the model bench had fitted to the extracted core (vfall -7.26 mV, vrise
 7.23 mV, delay 97.6 ns) and the other blocks as schematics, in 128 runs with
 no failure. They were not run again on the drawn blocks. Each page in
@@ -721,8 +982,9 @@ Logic
 -----
 
 SOPHY contains no clocked or synthesised logic. The enable gating is a NAND
-and an inverter in the output stage and an inverter in the bias block, all
-drawn as transistors and covered by the analog testbenches. There is
+and an inverter in each output stage, and an inverter and the NAND and
+inverter that form ``ov_on`` in the bias block, all drawn as transistors and
+covered by the analog testbenches. There is
 therefore no logic testbench, reset test or synthesis and layout flow. SOPHY
 has no feedback amplifier, and its bias comes from your ``ibias``, so no
 stability or start-up figures apply.

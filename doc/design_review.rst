@@ -7,8 +7,8 @@ its severity, the fix, and the bench or test that now covers it. A second
 reading of the plan added row S1, and a reading of the plan for the drawn core,
 the model and the datasheet added R10 to R14. A run of the first release as
 built added R15 to R19 and R24, and a reading of the plan for the drawn IP and
-the window monitor added R20 to R23. Figures named here come from the CI run
-listed in the README unless a row names another run.
+the window monitor added R20 to R23 and the notes at the end. Figures named
+here come from the CI run listed in the README unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -195,10 +195,11 @@ listed in the README unless a row names another run.
        capacitance of the input pair lifts outa about 60 mV above vdd while
        the load clamps have just released and the tail current has not
        started. The input pair's drain junctions and the gate of XMPA see it.
-       At en falling the NAND's stack node (bor_stack) undershoots ground by
-       60 to 110 mV while the NAND output is at vdd. The circuit change
-       (clamps released only after the tap has settled, and en on the upper
-       device of the NAND stack) is not made yet.
+       At en falling the NAND's stack node (bor_stack) undershot ground by
+       60 to 110 mV while the NAND output was at vdd. en now drives the NAND
+       device next to the output in both output stages, which removes that
+       undershoot. Releasing the clamps only after the tap has settled is not
+       built, so the row stays open at fast_hot.
      - ``lv_peak`` row, open in ``signoff/pending`` with its figures
    * - R18
      - The trip, stress and function benches were said to reach their
@@ -242,8 +243,15 @@ listed in the README unless a row names another run.
      - A copy of the output stage cannot give ov_n high in brown-out mode,
        and entering window mode would glitch it.
      - Blocks the window monitor
-     - The window monitor is not built yet.
-     - Not built yet
+     - ``sophy_ov_output`` is a cell of its own. While ov_on (en and ov_en,
+       made in ``sophy_bias``) is low, a PMOS clamps cmp to vdd and an NMOS
+       clamps the mirror gate to vss, and ov_n comes from a NAND of ov_on and
+       the inverted cmp, so it can fall only while ov_on is high and cmp is
+       low. The overvoltage model card holds its state on the released side
+       while disabled.
+     - ``mode_glitch`` and ``ov_enable_edges`` rows at every corner;
+       ``ov_output_start`` row; ``model.ov_off_flag_v``;
+       ``window_function`` row
    * - R22
      - The output stage's own row as first written had no edge to time.
      - Risks the output stage row
@@ -266,3 +274,33 @@ listed in the README unless a row names another run.
        states the order in which en must follow vref and ibias, and what the
        flag does when either is missing.
      - ``references`` bench at every corner
+
+Notes of the release-2 review
+-----------------------------
+
+The review of the window monitor's plan also gave these points below the bar.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Point
+     - Covered by
+   * - The second tap needs compensation and capacitance of its own (about
+       1.5 pF more MIM), or the overvoltage kick reaches 4 to 5 mV.
+     - XCO and XCOB in ``sophy_divider`` (1.51 pF more MIM); ``ov_tap_error``
+       row; ``ov_trip.kick_mv``
+   * - The overvoltage response bench may take VDDIO to 3.65 V.
+     - ``benches/ov_response.sp`` steps to the rising trip plus 115 mV, the
+       one bench above 3.6 V
+   * - The corners' VDDIO of 3.6 V lies above the overvoltage trip, so benches
+       that judge ov_n released hold VDDIO at 3.3 V.
+     - ``modes``, ``power`` (window copy) and ``window_function`` benches
+   * - The locked rows run in brown-out mode, and one row holds the brown-out
+       trip in window mode within 1 mV of it.
+     - Every locked bench ties ov_en low; ``trip_mode_shift`` row at every
+       corner
+   * - The stress bench's en-edge peak includes the ov_en edges.
+     - ``benches/stress.sp`` pulses ov_en while en is high and holds 40
+       settled states with ov_en low and high; ``lv_stress`` and ``lv_peak``
+       rows

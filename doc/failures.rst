@@ -225,14 +225,118 @@ the switch closes, past the rising trip. The transistors ride it out, because
 their tail current is still starting and the flip needs a charge that a few
 millivolts of overdrive cannot move in that time. The model's state moves at
 its full rate for any overdrive above 10 uV, so it flips. On the extracted
-blocks the model holds the flag at typical and fast_hot and still releases it
-at slow_cold (``model.band_flag_v`` 1.08 V in the CI run of the README). The
-model bench prints its flag in this case, and the rows judge the
-transistors. A model whose state moves in proportion to a small overdrive
-would follow the transistors here, and is not built.
+blocks of the first release the model held the flag at typical and fast_hot
+and still released it at slow_cold. The divider with two taps settles more
+slowly after enable (about 0.85 us against 0.42 us), so its tap stays above the
+model's rising trip for longer than the card's delay, and the model now
+releases the flag at typical and slow_cold and holds it at fast_hot
+(``model.band_flag_v`` of 1.2, 1.08 and 0 V on the extracted blocks in the CI
+run of the README).
+The release-1 model compiled from the earlier commit does the same with the new
+divider, so the change of the Verilog-A module is not the cause. The model
+bench prints its flag in this case, and the rows judge the transistors. A
+model whose state moves in proportion to a small overdrive would follow the
+transistors here, and is not built.
+
+Overvoltage output stage leaking with cmp held at vdd
+-----------------------------------------------------
+
+As first drawn, ``sophy_ov_output`` drew 30 nA while off at fast_hot. With cmp
+clamped to vdd, the mirror device XMNP has the whole supply across it at
+Vgs = 0 (45 nA/um at L = 1 um in the fast_hot table, about 22 nA). An sg13_lv
+switch XMNS (0.5/0.13 um, gate ov_on) under both mirror sources brought the off
+current to 14.7 nA, against 9 nA for the brown-out stage
+(``benches/blocks/ov_output.sp`` at fast_hot, ``idle_na_off``).
+
+Unequal load on outa and outb from one gate riser
+-------------------------------------------------
+
+A single ov_on riser to the foot switch's gate passed over the end of XMPA's
+gate and put 15 aF more on outa than on outb in the extraction of
+``sophy_ov_output``. The gate is now fed from both ends.
+
+NAND stack and foot nodes below ground at the enable edges
+-----------------------------------------------------------
+
+On the whole-IP schematic the stack node of each output NAND undershot ground
+when its enable input fell, because that input drove the device next to vss:
+1.312 V across XMNC of the brown-out stage at en falling and 1.363 V across
+XMNV of the overvoltage stage at ov_on falling (a transient-only copy of the
+stress bench at typical). With en and ov_on on the device next to the output,
+neither stage appears among the highest devices.
+
+The foot node under the overvoltage mirror then floated when ov_on fell and
+went 0.12 V below ground (1.322 V across XMNP). A dummy on the foot driven by
+ov_off made it worse, because ov_off switches before ov_on on both edges and
+dumped its charge while XMNS was still off (1.352 V with a 0.25 um dummy,
+1.436 V with 0.5 um). Two series NMOS in the dummy's driver floated their
+middle node (1.448 V), and a long-channel driver leaked 33 nA at fast_hot
+(49 nA/um at L = 0.5 um against 6.3 nA/um at 0.13 um in the table). The dummy
+(0.25/0.13 um) is now driven by a local inverter of ov_on whose pull-down
+returns to the foot, so the foot stays within 15 mV of ground at typical and
+5 mV at fast_hot, and the off current is 15.1 nA.
+
+In the CI run of the README the new order left the brown-out stage worse at
+slow_cold: 1.335 V across the NAND's upper device at the second en falling
+edge of the stress bench, against 1.154 V before. With the flag released, en
+turns the upper device off first, enb then clamps cmp and turns the lower one
+off, and the stack node between them floats 0.25 V below ground, where the
+cold leakage leaves it. The row stays open, with both causes, in the pending
+list.
+
+Divider with two taps: capacitor plates, schematic loads and settling
+---------------------------------------------------------------------
+
+XCB and XCOB were drawn with their top plate on vss, so that each tap's two
+capacitors share one Metal5 plate, while the schematic still named the tap as
+their first terminal. LVS failed on the plate order
+(``signoff extract signoff/sophy_core.toml sophy_divider``), and the schematic
+now names vss first.
+
+Capacitor sizes tuned on the extraction overshot by 30.4 mV and settled in
+2.5 us on the schematic block bench, because the shielded tap tracks add 60 fF
+at tap and 33 fF at ov_tap. The block bench's stand-in wiring now carries those
+loads (64 fF and 37 fF), and the sizes were centred between the two.
+
+The two taps, joined by four units (50 kOhm), settle together: 3.2 pF through
+about 270 kOhm is about 0.85 us, twice the single tap's time. The MIMs move by
+10% at the wcs and bcs corners while the string's own capacitance does not, so
+8 to 10 mV remain after enable. ``benches/blocks/divider.sp`` gives
+``enable_ns`` (tap within 1 mV) of 572, 2428 and 1597 ns on the schematic and
+1023, 1894 and 1935 ns on the extracted divider at typical, slow_cold and
+fast_hot, against the 2 us of the enable_time row. The whole-IP enable rows,
+whose VDDIO lies far from both trips, are met.
+
+Whole-IP runs ten times slower on the extracted divider
+-------------------------------------------------------
+
+With the drawn two-tap divider, one trip run on the extracted IP took 112 s
+against 10.5 s on the schematic, with the same 4047 time points. ngspice's
+statistics showed the cause: the extraction couples every bar to its
+neighbours, and Sparse 1.3 filled the factors to 32242 entries (5865 without
+those couplings), so factoring took 13.2 of 17.2 s in a 150 us trial. A vss
+Metal2 shield between the bar heads and the long tracks under the row removed
+the largest hubs (112 s to 93 s). KLU, which orders the matrix first, then
+gave 3697 entries and 9.8 s, with the same waveform.
+
+With KLU the nominal trip run at typical stopped with "Timestep too small" at
+the rising trip, naming the VDDIO pin node, and with ``trtol=7`` instead of 1
+three of 30 mismatch runs stopped the same way. A charge tolerance of
+``chgtol=1e-16`` with ``trtol=1`` finished every run: the nominal run and 30
+samples of the trip bench at each corner, and 30 samples of the overvoltage
+trip bench at each corner.
 
 Testbench and script faults met on the way
 ------------------------------------------
+
+* The mode-change measurement first took bor_n's dip after en rose from the
+  flag's midpoint crossing, so a clean release read as a 0.53 V glitch
+  (``signoff sim`` of the modes bench at typical on the schematic). It now
+  takes the largest fall below an earlier level after that crossing.
+* On the whole-IP schematic the modes bench, which holds three monitors,
+  stopped with "Timestep too small" at the 5 ns edges at fast_hot. The same
+  deck with ``trtol=7`` finished. On the extracted IP with KLU it finishes at
+  every corner with the project's options.
 
 * The enable measurement first checked the healthy flag at the moment en fell
   through ``vdd``/2, where the model's flag is already half way down, so the

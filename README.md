@@ -1,65 +1,88 @@
-# SOPHY brown-out monitor
+# SOPHY brown-out and window monitor
 
-SOPHY watches the 3.3 V I/O rail (VDDIO) of a power-management chip on IHP SG13G2 and asserts the active-low flag BOR_N when the rail falls below 2.90 V. The trip is held within 2% over process, supply, temperature and mismatch without trim, because it is set by a ratio of matched rppd units (9/44) and by a comparator whose hysteresis comes from the beta ratio of a cross-coupled PMOS load. The flag is also asserted while the monitor is disabled. The datasheet, `doc/datasheet.rst`, tells you how to use the IP and its behavioural model.
+SOPHY watches the 3.3 V I/O rail (VDDIO) of a power-management chip on IHP SG13G2 and asserts the active-low flag BOR_N when the rail falls below 2.90 V. The trip is held within 2% over process, supply, temperature and mismatch without trim, because it is set by a ratio of matched rppd units (27/132 = 9/44) and by a comparator whose hysteresis comes from the beta ratio of a cross-coupled PMOS load. The flag is also asserted while the monitor is disabled. In window mode (ov_en high) a second comparator on a second tap of the same string (23/132) also watches the rail from above and asserts OV_N while VDDIO is above 3.484 V. The datasheet tells you how to use the IP and its behavioural model.
 
 ```
-            +----------------+  top_off   +-------------------------------+
-  en ------>| level shifter  |----------->| divider: hv switch, 35 Ru,    |
-  vddio --->| (sg13_hv)      |            | tap, 9 Ru, hv clamp, MIM comp.|
-            +----------------+            +---------------+---------------+
-                  ^ en, enb                               | tap
-            +-----+----------+   nbias    +---------------v---------------+
-  ibias --->| bias, enable   |----------->| comparator: NMOS pair, diode  |<--- vref
-  en ------>| (sg13_lv)      |            | loads, cross-coupled loads    |
-            +-----+----------+            +---------------+---------------+
-                  | en, enb                               | outa, outb
-                  |                       +---------------v---------------+
-                  +---------------------->| output: mirrors, push-pull    |---> bor_n
-                                          | cmp node, NAND with en, INV   |     (2 pF)
-                                          +-------------------------------+
+            +----------------+  top_off   +-----------------------------------+
+  en ------>| level shifter  |----------->| divider: hv switch, 105 Ru, tap,  |
+  vddio --->| (sg13_hv)      |            | 4 Ru, ov_tap, 23 Ru, hv clamp, MIM|
+            +----------------+            +--------+------------------+-------+
+                  ^ en, enb                   tap |           ov_tap |
+            +-----+----------+  nbias  +----------v-------+  +-------v----------+
+  ibias --->| bias, enable,  |-------->| comparator       |  | comparator,      |<--- vref
+  en ------>| en AND ov_en   |-------->| inp tap, inn vref|  | inp vref, inn    |
+  ov_en --->| (sg13_lv)      | ov_on   +----------+-------+  | ov_tap           |
+            +-----+----------+ ov_off             |          +-------+----------+
+                  | en, enb          +------------v-----+  +---------v--------+
+                  +----------------->| output: NAND with|  | output: clamps to|---> ov_n
+                                     | en, INV          |  | no overvoltage   |     (2 pF)
+                                     +---------+--------+  +------------------+
+                                               +----------------------------------> bor_n (2 pF)
 ```
+
+| en | ov_en | bor_n | ov_n |
+|---|---|---|---|
+| low | any | low (asserted) | high |
+| high | low | brown-out flag | high, overvoltage comparator off at power-down current |
+| high | high | brown-out flag | low while VDDIO is above the overvoltage trip |
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone with an empty `HOME`), which ran `signoff run signoff/sophy.toml` and `signoff run signoff/sophy_core.toml`. `signoff/sophy.toml` ended SIGNOFF OPEN, because the row on the peak during the en edges is not met and stands in `signoff/pending`, and `signoff/sophy_core.toml` ended SIGNOFF PASS. All five blocks and the top cell are drawn, and every bench that instantiates the top cell simulates the flat extraction of the whole IP (devices, wiring capacitance and the routes between the blocks), so signoff labels these rows "met" rather than "met on the schematic". The typical corner is tt, 1.2 V, 27 C, VDDIO 3.3 V.
+Every figure below comes from the CI runs of 2026-12-25 (`bash .ci/run` on a clean clone with an empty `HOME`), which ran `signoff run signoff/sophy.toml` and `signoff run signoff/sophy_core.toml`. `signoff/sophy.toml` ends SIGNOFF OPEN, because the row on the peak during the en edges is not met and stands in `signoff/pending`, and `signoff/sophy_core.toml` ends SIGNOFF PASS. All six blocks and the top cell are drawn, and every bench that instantiates the top cell simulates the flat extraction of the whole IP (devices, wiring capacitance and the routes between the blocks), so signoff labels these rows "met" rather than "met on the schematic". The locked rows of the specification run in brown-out mode (ov_en low), and the window rows in window mode. The typical corner is tt, 1.2 V, 27 C, VDDIO 3.3 V.
 
 | Row | Limit | Typical | Worst of three corners | Source |
 |---|---|---|---|---|
-| Falling VDDIO trip, mean ± 3 sigma of 30 mismatch samples | 2.842 to 2.958 V | 2.878 to 2.915 V | 2.872 V (fast_hot) to 2.922 V (slow_cold) | extracted IP |
-| Hysteresis width at the comparator input | 8 to 20 mV | 14.29 mV | 11.46 mV (slow_cold), 16.52 mV (fast_hot) | extracted IP |
+| Falling VDDIO trip, mean ± 3 sigma of 30 mismatch samples | 2.842 to 2.958 V | 2.877 to 2.919 V | 2.871 V (fast_hot) to 2.926 V (slow_cold) | extracted IP |
+| Hysteresis width at the comparator input | 8 to 20 mV | 14.29 mV | 11.47 mV (slow_cold), 16.53 mV (fast_hot) | extracted IP |
 | Midpoint mismatch sigma, 30 samples | 2.0 mV or less | 1.10 mV | typical only | extracted IP |
-| Response into 2 pF, 20 mV past the falling threshold | 300 ns or less | 86 ns | 91 ns (fast_hot) | extracted IP |
+| Response into 2 pF, 20 mV past the falling threshold | 300 ns or less | 85 ns | 91 ns (fast_hot) | extracted IP |
 | Total power at 3.3 V and 1.2 V | 20 uW or less | 10.5 uW | typical only | extracted IP |
-| Flag correct after enable | 2 us or less | 87 ns | 93 ns (slow_cold) | extracted IP |
-| Flag after enable with VDDIO at 2.7 V | 0.1 V or less | 0.9 uV | 3.3 uV (fast_hot) | extracted IP |
-| Flag after enable with VDDIO between the trips (own row) | 0.1 V or less | 0.9 uV | 3.3 uV (fast_hot) | extracted IP |
-| Flag while disabled | 0.1 V or less | 0.2 uV | 2.7 uV (fast_hot) | extracted IP |
+| Flag correct after enable | 2 us or less | 101 ns | 115 ns (slow_cold) | extracted IP |
+| Flag after enable with VDDIO at 2.7 V | 0.1 V or less | 1.3 uV | 3.8 uV (fast_hot) | extracted IP |
+| Flag after enable with VDDIO between the trips (own row) | 0.1 V or less | 1.3 uV | 3.8 uV (fast_hot) | extracted IP |
+| Flag while disabled | 0.1 V or less | 0.4 uV | 2.8 uV (fast_hot) | extracted IP |
 | Flag glitch on a rising VDDIO ramp (5 us and 200 us) | 0.1 V or less | 0.02 uV | 2.5 uV (fast_hot) | extracted IP |
 | Flag edges on a rippled down-up ramp | exactly 2 | 2 | 2 | extracted IP |
 | Wrong flag time over a 0 to 0.75 V tap sweep | 0 us | 0 us | 0 us | extracted IP |
 | Highest voltage across sg13_lv devices, settled states | 1.32 V or less | 1.32 V | 1.32 V | extracted IP |
-| Highest voltage across one sg13_lv device during the en edges (own row) | 1.32 V or less | 1.318 V | 1.385 V (fast_hot), **not met** | extracted IP |
+| Highest voltage across one sg13_lv device during the en and ov_en edges (own row) | 1.32 V or less | 1.276 V | 1.335 V (slow_cold), 1.383 V (fast_hot), **not met** | extracted IP |
 | Wrong flag states over the mission profile | 0 | 0 | 0 | extracted IP |
-| Power-down current at 125 C (datasheet figure) | none | | 18.8 nA (fast_hot) | extracted IP |
-| Behavioural model's falling trip against the transistors | 1.0 mV or less | 0.013 mV | 0.006 mV (slow_cold), 0.008 mV (fast_hot) | model against extracted blocks |
-| Behavioural model's width on the whole-monitor ramp (own row) | 8 to 20 mV | 14.30 mV | 11.50 mV (slow_cold), 16.51 mV (fast_hot) | model fitted to extracted blocks |
+| Power-down current at 125 C (datasheet figure) | none | | 36.6 nA (fast_hot) | extracted IP |
+| Behavioural model's falling trip against the transistors | 1.0 mV or less | 0.008 mV | 0.002 mV (slow_cold), 0.008 mV (fast_hot) | model against extracted blocks |
+| Behavioural model's width on the whole-monitor ramp (own row) | 8 to 20 mV | 14.29 mV | 11.47 mV (slow_cold), 16.53 mV (fast_hot) | model fitted to extracted blocks |
+
+The window monitor's rows are the project's own, and every one is met at every corner on the extracted IP:
+
+| Row | Limit | Typical | Worst of three corners | Source |
+|---|---|---|---|---|
+| Rising overvoltage trip, mean ± 3 sigma of 30 mismatch samples | 3.415 to 3.554 V | 3.468 to 3.505 V | 3.460 V (slow_cold) to 3.512 V (fast_hot) | extracted IP |
+| Overvoltage hysteresis width at its comparator input | 8 to 20 mV | 14.32 mV | 11.47 mV (slow_cold), 16.57 mV (fast_hot) | extracted IP |
+| Overvoltage response into 2 pF, 20 mV past the rising threshold | 300 ns or less | 92 ns | 102 ns (fast_hot) | extracted IP |
+| Total power in window mode, both comparators on | 20 uW or less | 13.0 uW | typical only | extracted IP |
+| Largest glitch on either flag at ov_en edges (3.3 V) and at en rising with ov_en high | 0.1 V or less | 2.0 mV | 2.6 mV (fast_hot) | extracted IP |
+| ov_n edges when enabled during an overvoltage (3.6 V) | exactly 1 | 1 | 1 | extracted IP |
+| Wrong ov_n time over a 0 to 0.75 V overvoltage tap sweep | 0 us | 0 us | 0 us | extracted IP |
+| Brown-out trip in window mode against brown-out mode | 1 mV or less | 0.00003 mV | 0.0018 mV (fast_hot) | extracted IP |
+| Wrong states of either flag over the window-mode mission profile | 0 | 0 | 0 | extracted IP |
+| Behavioural model's rising overvoltage trip against the transistors | 1.0 mV or less | 0.008 mV | 0.014 mV (fast_hot) | model against extracted blocks |
 
 The drawn blocks and the whole IP are checked in `signoff/sophy_core.toml`. Every cell passes the kit's DRC and LVS, the whole IP's LEF abstract passes signoff's LEF check, and each block meets a row of its own on its extraction:
 
 | Cell | Row | Limit | Figure over the three corners | Area |
 |---|---|---|---|---|
-| sophy_divider | tap error after a 98 mV VDDIO step, 100 ns to 2 us | 2 mV or less | 0.37 to 0.90 mV | 7065 um² (80.50 x 87.76 um) |
-| sophy_level_shifter | both top_off edges within 0.1 V, at VDDIO 3.6 V and 1.8 V | 500 ns or less | 17.5 to 21.7 ns | 89 um² (10.20 x 8.70 um) |
-| sophy_bias | nbias within 1 % after en rises | 500 ns or less | 58.1 to 60.1 ns | 239 um² (29.32 x 8.15 um) |
-| sophy_comparator | width, core alone; tail Vds and shift at slow_cold; outa and outb wiring | 8 to 20 mV; 0.15 V; 10 %; 2 % | 11.46 to 16.52 mV; 0.267 V; 4.58 %; 0.23 % | 1217 um² (46.92 x 25.94 um) |
-| sophy_output | both bor_n edges into 2 pF | 50 ns or less | 22.2 to 24.7 ns | 140 um² (19.12 x 7.30 um) |
-| sophy | wrong flag states over the mission profile; outa and outb wiring, routes included | 0; 2 % | 0; 0.22 % (34.5 and 34.6 fF) | 13974 um² (148.77 x 93.93 um) |
+| sophy_divider | error of both taps after a 98 mV VDDIO step, 100 ns to 2 us | 2 mV or less | 0.20 to 0.59 mV (tap), 0.16 to 0.44 mV (ov_tap) | 12181 um² (138.80 x 87.76 um) |
+| sophy_level_shifter | both top_off edges within 0.1 V, at VDDIO 3.6 V and 1.8 V | 500 ns or less | 17.6 to 21.4 ns | 89 um² (10.20 x 8.70 um) |
+| sophy_bias | nbias within 1 % after en rises, both cores on nbias | 500 ns or less | 113.5 to 145.7 ns | 239 um² (29.32 x 8.15 um) |
+| sophy_comparator | width, core alone; tail Vds and shift at slow_cold; outa and outb wiring | 8 to 20 mV; 0.15 V; 10 %; 2 % | 11.47 to 16.52 mV; 0.267 V; 4.58 %; 0.23 % | 1217 um² (46.92 x 25.94 um) |
+| sophy_output | both bor_n edges into 2 pF | 50 ns or less | 22.0 to 24.2 ns | 140 um² (19.12 x 7.30 um) |
+| sophy_ov_output | both ov_n edges into 2 pF; lowest ov_n below vdd as ov_on rises | 50 ns or less; 0.1 V or less | 25.4 to 26.4 ns; 0.03 mV | 140 um² (19.12 x 7.30 um) |
+| sophy | wrong flag states over the mission profile; outa and outb wiring of both cores, routes included | 0; 2 % | 0; 0.24 % (34.50 and 34.58 fF) and 0.23 % (34.54 and 34.62 fF) | 19732 um² (210.07 x 93.93 um) |
 
-The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.46 mV) and at fast_hot (16.52 mV), because the width follows absolute temperature and its ratio between the two corners (about 1.44) is larger than 16/12. Three changes of the load that were tried are recorded in `doc/failures.rst`. The stretch row for an offset sigma of 1.5 mV is met (1.10 mV).
+The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.47 mV) and at fast_hot (16.53 mV), because the width follows absolute temperature and its ratio between the two corners (about 1.44) is larger than 16/12. Three changes of the load that were tried are recorded in the failure notes. The stretch row for an offset sigma of 1.5 mV is met (1.10 mV).
 
-The row on the peak across one sg13_lv device during the en edges is the project's own, and it is not met at fast_hot. When en rises, the divider's top switch closes and the tap steps by about 0.7 V within 2 ns. The gate-drain capacitance of the input pair then lifts outa about 60 mV above vdd, because the load clamps have just released and the tail current has not started yet, so the input pair's drain junctions and the gate of the output mirror XMPA see 1.385 V for a few nanoseconds. When en falls, the NAND's stack node undershoots ground while its output is at vdd. A trial that released the clamps 30 ns later was not enough, because the tap edge is faster than a clamp can absorb. The settled states, which the specification's 1.32 V row judges, stay at the supply. The open item and its figures stand in `signoff/pending`.
+The row on the peak across one sg13_lv device during the en and ov_en edges is the project's own, and it is met at typical (1.276 V) but not at slow_cold (1.335 V) or fast_hot (1.383 V). When en rises, the divider's top switch closes and the tap steps by about 0.7 V within 2 ns. The gate-drain capacitance of the input pair then lifts outa (and ov_outb in window mode) about 80 mV above vdd, because the load clamps have just released and the tail current has not started yet, so the input pair's drain junctions see 1.383 V for a few nanoseconds at fast_hot. At slow_cold, when en falls with the flag released, en turns the NAND's upper device off before enb clamps cmp and turns the lower one off, so the stack node between them floats and is pulled 0.25 V below ground. en now drives the upper device because, on the lower one, it undershot the stack node at every en falling edge. A trial that released the clamps 30 ns later was not enough, because the tap edge is faster than a clamp can absorb. The settled states, which the specification's 1.32 V row judges, stay at the supply. The open item and its figures stand in `signoff/pending`.
 
-Every block testbench was run once, outside CI, at the five crossings of the specification's ranges that the three corners leave out, and the trip row ran with its 30 samples at each of them on the extracted IP. All 30 runs pass, with trip windows from 2.872 to 2.922 V, and the table is in `doc/crossings.rst`.
+Every block testbench of the brown-out monitor was run once, outside CI, at the five crossings of the specification's ranges that the three corners leave out, and the trip row ran with its 30 samples at each of them on the extracted IP of the first drawn release (one tap). All 30 runs passed, with trip windows from 2.872 to 2.922 V, and the table is in `doc/crossings.rst`. The crossings were not run again on the window monitor, and `make crossings` does not judge the overvoltage figures.
 
 Each unmet figure and each part that is not built yet is listed in `signoff/pending`.
 
@@ -73,7 +96,9 @@ Each unmet figure and each part that is not built yet is listed in `signoff/pend
 | vref | input | 0.6 V | reference, draws no DC current |
 | ibias | input | | 1 uA sunk by the IP from a PMOS mirror of the host |
 | en | input | vdd domain | active-high enable |
+| ov_en | input | vdd domain | active-high window mode |
 | bor_n | output | vdd domain | active-low brown-out flag, drives 2 pF |
+| ov_n | output | vdd domain | active-low overvoltage flag, drives 2 pF |
 
 ## Getting started
 
@@ -102,7 +127,7 @@ Other targets are used while designing:
 
 `.ci/run` installs the system packages it uses and passes with an empty `HOME`. That CI run took 8 min 54 s of wall time on 8 cores, and 361 pytest tests passed. The longest single bench run is the stress bench, which took 3 to 3.5 min at each corner on the extracted IP in a run of `make check` on 8 cores.
 
-Four planted faults in `tests/faults/`, in six fault entries, are applied by signoff's fault check to a copy of the project and must each fail a check that passes without it:
+Five planted faults in `tests/faults/`, in seven fault entries, are applied by signoff's fault check to a copy of the project and must each fail a check that passes without it:
 
 | Fault | Caught by |
 |---|---|
@@ -110,6 +135,7 @@ Four planted faults in `tests/faults/`, in six fault entries, are applied by sig
 | The cross-coupled loads equal to the diode loads, in the schematic and in the layout script | hysteresis row, and model_width row in a second entry |
 | The core's substrate-tie ring drawn without its p+ implant | the kit's DRC in `signoff/sophy_core.toml`, and LU.b in `make rules` |
 | The outb route from the core to the output stage drawn with a 40 um detour, which LVS cannot see | ip_equal_wiring row on the whole IP's extraction |
+| The overvoltage comparator's inputs left unexchanged (the tap on inp, vref on inn), in the schematic and the top layout | window_function row |
 
 signoff takes a command bench's figures only when the command simulates the cell through the netlist that signoff hands it, so the rule script's figures can't be signoff rows. `make rules` holds them in `make check` instead, and `signoff/pending` keeps this as an open tool item.
 
@@ -117,17 +143,18 @@ signoff takes a command bench's figures only when the command simulates the cell
 
 | Block | File | Key sizes |
 |---|---|---|
-| Divider | `cells/sophy_divider.spice` | 35 + 9 rppd units of 0.5/72 um (36.7 kOhm each), dummies at both ends, hv PMOS switch 20/0.45 um, hv NMOS tap clamp 0.5/4 um, MIM capacitors of 1.21 pF at the tap, 322 fF across the upper arm and 135 fF into its middle |
+| Divider | `cells/sophy_divider.spice`, written by `cells/sophy_divider.py` | 105 + 4 + 23 rppd units of 0.5/24 um (12.5 kOhm each), dummies at both ends, hv PMOS switch 20/0.45 um, hv NMOS tap clamp 0.5/4 um, MIM capacitors of 1.21 pF from each tap to vss, 331 fF and 273 fF from the top to the taps and 152 fF into the upper arm |
 | Level shifter | `cells/sophy_level_shifter.spice` | hv NMOS pull-downs 2/0.45 um, cross-coupled hv PMOS 0.5/2 um |
-| Bias | `cells/sophy_bias.spice` | enable inverter, series switch 0.15/0.13 um, four-unit NMOS diode (1/4 um units) on an hv NMOS switch of 2/0.45 um, clamp 0.15/0.13 um |
+| Bias | `cells/sophy_bias.spice` | enable inverter, NAND2 and inverter for ov_on = en AND ov_en, series switch 0.15/0.13 um, four-unit NMOS diode (1/4 um units) on an hv NMOS switch of 2/0.45 um, clamp 0.15/0.13 um |
 | Comparator | `cells/sophy_comparator.spice` | eight-unit tail (2 uA) on an hv NMOS switch of 4/0.45 um, input pair of 4 x 3/2 um a side, diode loads of 5 units and cross-coupled loads of 7 units of 0.8/2 um PMOS |
 | Output | `cells/sophy_output.spice` | PMOS mirrors 1/2 um (k = 0.25), NMOS mirror 0.5/1 um, clamps 0.15/0.13 um, NAND2 and an inverter of 2/0.13 and 4/0.5 um into 2 pF |
+| Overvoltage output | `cells/sophy_ov_output.spice` | mirrors as the brown-out stage, PMOS clamp of cmp to vdd and NMOS clamp of the mirror gate, foot switch 0.5/0.13 um with a charge-balancing dummy, inverter and a NAND2 of 2/0.13 um into 2 pF |
 
-The beta ratio of the load is 7/5 rather than the weak-inversion value of about 1.2, because the drain voltage of the input pair moves its current by 25 to 30 mV/V at L = 2 um and takes about 4 mV off each trip. The divider carries a third MIM capacitor into the middle of the upper arm, because the rppd units' own capacitance (about 7 fF each) spoils the compensation of a single capacitor across the arm. Both are described in `doc/failures.rst`.
+The beta ratio of the load is 7/5 rather than the weak-inversion value of about 1.2, because the drain voltage of the input pair moves its current by 25 to 30 mV/V at L = 2 um and takes about 4 mV off each trip. The divider carries a third MIM capacitor into the middle of the upper arm, because the rppd units' own capacitance (about 7 fF each) spoils the compensation of a single capacitor across the arm. Both are described in the failure notes.
 
-The power-down current is set by leakage at fast_hot. An sg13_hv NMOS switch, driven by en, sits under the sources of the tail mirror, where en gives it the whole supply as gate drive, and a half-width copy sits under the bias diode, so both sources are lifted by the same few millivolts and the 2:1 mirror ratio holds. The switches and clamps that are off while the monitor is disabled are sg13_lv NMOS of 0.15/0.13 um, because the halo implant makes sg13_lv NMOS leak least at the shortest length (6 nA/um at L = 0.13 um against 32 nA/um at 2 um). The output inverter's PMOS is 4/0.5 um for the opposite reason, since sg13_lv PMOS leaks less as L grows. These changes took the power-down current from 204 nA to 18.2 nA at fast_hot, and every binding row stayed met.
+The power-down current is set by leakage at fast_hot. An sg13_hv NMOS switch, driven by en, sits under the sources of the tail mirror, where en gives it the whole supply as gate drive, and a half-width copy sits under the bias diode, so both sources are lifted by the same few millivolts and the 2:1 mirror ratio holds. The switches and clamps that are off while the monitor is disabled are sg13_lv NMOS of 0.15/0.13 um, because the halo implant makes sg13_lv NMOS leak least at the shortest length (6 nA/um at L = 0.13 um against 32 nA/um at 2 um). The output inverter's PMOS is 4/0.5 um for the opposite reason, since sg13_lv PMOS leaks less as L grows. These changes took the power-down current from 204 nA to 18.2 nA at fast_hot, and every binding row stayed met. The window monitor's second core and output stage add leakage of their own, so the figure is now 36.6 nA.
 
-The layout is drawn by one short gdstk script a block in `layout/`, which share the drawing helpers of `layout/draw.py`, and by `layout/sophy.py` for the top cell (picture in `doc/sophy_layout.png`). The divider is one row of 46 identical rppd bars of 0.5 x 72 um: a dummy, 17 upper-arm units, the 9 lower-arm units in the middle, 18 upper-arm units and a dummy, so both arms share a centroid and a linear gradient across the row cancels to first order. Its three MIM capacitors stand in a column beside the row, and the hv switch and tap clamp sit in thick oxide at the ends. The comparator core holds, from the bottom, the hv tail switch, the tail mirror row, the input pair as a cross-quad (AABB over BBAA), and the PMOS loads in two rows inside one NWell. One mirror about its vertical centre line swaps side A and side B everywhere, so outa and outb are mirror-image routes. The bias, the core and the output stage are stacked on that centre line beside the divider, so en reaches the bias and the core on one straight Metal3 line and outa and outb rise to the output stage's two mirrors as mirror images. The tap runs to the core on Metal2 between two vss shields. The level shifter sits at the divider's switch end, in an NWell of its own on vddio. Every block has a p+ substrate-tie ring, and Metal1 straps join the rings.
+The layout is drawn by one short gdstk script a block in `layout/`, which share the drawing helpers of `layout/draw.py`, and by `layout/sophy.py` for the top cell (picture in `doc/sophy_layout.png`). The divider is one row of 134 identical rppd bars of 0.5 x 24 um: a dummy, the upper-arm units, the 23 lower-arm units in the middle with the four units between the taps two on each side, more upper-arm units and a dummy, so the arms of both taps share the row's centre within half a pitch and a linear gradient across the row cancels to first order. Its five MIM capacitors stand under the row, and the hv switch and tap clamp sit in thick oxide at the ends. A vss shield separates the bar heads from the long tracks under the row. The comparator core holds, from the bottom, the hv tail switch, the tail mirror row, the input pair as a cross-quad (AABB over BBAA), and the PMOS loads in two rows inside one NWell. One mirror about its vertical centre line swaps side A and side B everywhere, so outa and outb are mirror-image routes. The bias, the core and the output stage are stacked on that centre line beside the divider, so en reaches the bias and the core on one straight Metal3 line and outa and outb rise to the output stage's two mirrors as mirror images. The overvoltage core and its output stage are stacked above them on the same line, both mirrored left to right, so the overvoltage tap reaches the core's inn from the divider side and vref reaches its inp from the right. Each tap runs to its core on Metal2 between two vss shields, and ov_on, ov_off and nbias rise to the overvoltage stack on the right. The level shifter sits at the divider's switch end, in an NWell of its own on vddio. Every block has a p+ substrate-tie ring, and Metal1 straps join the rings.
 
 Device sizes come from the gm/ID and delay tables in `sizing/tables`, which `sizing/gmid.py` and `sizing/delay.py` build from ngspice sweeps of the kit's devices at the three corners. `python3 -m sizing.lookup` interpolates them, and `python3 -m sizing.run benches/blocks/NAME.sp --corner CORNER` runs a block's own testbench outside signoff.
 
@@ -135,7 +162,7 @@ Device sizes come from the gm/ID and delay tables in `sizing/tables`, which `siz
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written subcircuit a block, and the top cell `sophy` |
+| `cells/` | one subcircuit a block, hand-written except the divider's, which `cells/sophy_divider.py` writes, and the top cell `sophy` |
 | `benches/` | the signoff testbenches, their shared harness, the measurement step `measure.py`, and block testbenches in `blocks/` |
 | `sizing/` | table builders, look-up, block runner, corner crossings, and the generated tables |
 | `layout/` | one layout script a block, the top cell, the shared drawing helpers, the LEF writer, the picture script, and the wiring and rule measurements |

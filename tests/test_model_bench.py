@@ -381,9 +381,11 @@ def test_model_harness_swaps_the_one_monitor():
     assert not any(line.split()[-1:] == ["sophy"] for line in text.splitlines() if line.startswith("xdut"))
 
 
-def test_model_harness_needs_one_monitor(tmp_path, monkeypatch):
+@pytest.mark.parametrize("change", [("xdut", "xother"), ("en ov_en bor_n ov_n sophy", "en bor_n sophy")],
+                         ids=["no monitor", "old seven ports"])
+def test_model_harness_needs_one_monitor_with_nine_ports(tmp_path, monkeypatch, change):
     copy = tmp_path / "harness.sp"
-    copy.write_text(bench.HARNESS.read_text().replace("xdut", "xother"))
+    copy.write_text(bench.HARNESS.read_text().replace(*change))
     monkeypatch.setattr(bench, "HARNESS", copy)
     with pytest.raises(BenchError, match="0 monitor"):
         bench.model_harness()
@@ -399,14 +401,6 @@ def test_overvoltage_monitor_deck_reads_ov_tap():
 def test_model_harness_takes_the_nine_ports():
     line = next(line for line in bench.model_harness().splitlines() if line.startswith("xdut"))
     assert line.split() == ["xdut", "vddio", "vdd", "0", "vref", "ibias", "en", "ov_en", "bor_n", "ov_n", "sophy_model"]
-
-
-def test_model_harness_refuses_the_old_ports(tmp_path, monkeypatch):
-    copy = tmp_path / "harness.sp"
-    copy.write_text(bench.HARNESS.read_text().replace("en ov_en bor_n ov_n sophy", "en bor_n sophy"))
-    monkeypatch.setattr(bench, "HARNESS", copy)
-    with pytest.raises(BenchError, match="0 monitor"):
-        bench.model_harness()
 
 
 def test_thevenin_chains_its_units_to_the_tap():

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from measure import (  # noqa: E402
-    READ_BEFORE_S, MeasureError, at, crossings, enable, print_figures, read_wave, response, spice_number, window,
+    READ_BEFORE_S, MeasureError, at, crossings, enable, print_figures, read_wave, response, window,
 )
 from sizing import kit  # noqa: E402
 
@@ -34,10 +34,6 @@ STEP_PAST_FALL_V = 20e-3
 
 # The model's delay must stay positive, so a refit never takes it below this.
 SHORTEST_DELAY_S = 1e-9
-
-# The transistor monitor stops this long after VDDIO passes the model's first trip.
-MONITOR_MARGIN_S = 40e-6
-
 
 class BenchError(Exception):
     pass
@@ -245,41 +241,6 @@ def trip_stimulus(text):
     if not source or not transient:
         raise BenchError("the trip bench has no VDDIO source or no transient")
     return source.group(0), transient.group(0)
-
-
-def pwl_points(source):
-    """Time and level pairs of a PWL source line."""
-    match = re.search(r"(?is)\bpwl\s*\((.*?)\)", source)
-    if not match:
-        raise BenchError("the VDDIO source is no PWL")
-    try:
-        numbers = [spice_number(word) for word in re.sub(r"\n\s*\+", " ", match.group(1)).split()]
-    except MeasureError as error:
-        raise BenchError(f"the VDDIO source: {error}") from None
-    if len(numbers) < 4 or len(numbers) % 2:
-        raise BenchError("the VDDIO source's PWL needs two or more time and level pairs")
-    points = list(zip(numbers[::2], numbers[1::2]))
-    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
-        raise BenchError("the VDDIO source's PWL times do not increase")
-    return points
-
-
-def passing_time(points, level, direction):
-    """First time at which the PWL passes the level in the given direction, or None."""
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if direction == "fall" and v0 > level >= v1 or direction == "rise" and v0 < level <= v1:
-            return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
-    return None
-
-
-def shortened(text, stop):
-    """A deck whose transient ends at the stop time, if that is earlier than its own end."""
-    match = re.search(r"(?im)^(tran\s+\S+\s+)(\S+)(.*)$", text)
-    if not match:
-        raise BenchError("the trip bench has no transient")
-    if stop >= spice_number(match.group(2)):
-        return text
-    return text[: match.start(2)] + f"{stop:.6g}" + text[match.end(2) :]
 
 
 def step_source(trip_fall, trip_rise, side=BROWN_OUT):
@@ -508,18 +469,11 @@ class Bench:
         wave = simulate(self.here / name, deck, side.output, [side.tap, "vddio", side.flag])
         return wave["time"], wave[side.tap], wave[side.flag]
 
-    def compare(self, side, files, card):
+    def compare(self, side, files):
         """The whole monitor's first trip on transistors, and both trips on the model."""
-        # Only the first trip of the transistors is compared, so their run ends once VDDIO is
-        # well past the model's, which saves most of the slowest run of the bench.
-        text = self.texts[side]
-        level = (VREF_V + side.sign * card["vfall"]) / side.ratio
-        moment = passing_time(pwl_points(trip_stimulus(text)[0]), level, "fall" if side.sign > 0 else "rise")
-        if moment is not None:
-            text = shortened(text, moment + MONITOR_MARGIN_S)
         say(f"whole monitor on transistors, {side.name} ramp")
         transistor_trip = first_trip(*self.monitor(f"{side.prefix}monitor_transistors", self.base, self.top,
-                                                   f'.include "{HARNESS}"', side, text), self.vdd)
+                                                   f'.include "{HARNESS}"', side, self.texts[side]), self.vdd)
         say(f"whole monitor on the model, {side.name} ramp")
         model_tap = trips(*self.monitor(f"{side.prefix}monitor_model", files, "* sophy_model stands in for the top cell",
                                         model_harness(), side, self.texts[side]), self.vdd)
@@ -547,7 +501,7 @@ class Bench:
 
         # compare the whole monitor on transistors and on the model
         files = [*self.base, MODEL_CELL, self.here / CARD]
-        agreements = {side: self.compare(side, files, cards[side]) for side in SIDES}
+        agreements = {side: self.compare(side, files) for side in SIDES}
         say("model enabled between the trips")
         flags = {BROWN_OUT: {"band_flag_v": self.model_enable(files)}}
         say("model overvoltage flag while disabled")

@@ -431,47 +431,6 @@ def test_off_deck_fills_every_harness_port():
     assert sorted(words[-2] for words in copies) == sorted(bench.OFF_COPIES)
 
 
-# stimulus parsing
-
-def test_pwl_points_of_the_overvoltage_ramp():
-    points = bench.pwl_points(bench.trip_stimulus(bench.OV_TRIP_DECK.read_text())[0])
-    assert points[0] == (0, pytest.approx(3.30))
-    assert max(level for _, level in points) == pytest.approx(3.58)
-    assert max(level for _, level in points) <= 3.6
-
-
-def test_pwl_points_across_lines():
-    points = bench.pwl_points("Vvddio vddio_src 0 pwl(0 3.3\n+ 1e+1u 3.4 2e-5 3.5)")
-    assert points == [(0, 3.3), (pytest.approx(10e-6), 3.4), (pytest.approx(20e-6), 3.5)]
-
-
-@pytest.mark.parametrize("source", [
-    "Vvddio vddio_src 0 3.3",
-    "Vvddio vddio_src 0 pwl(0 3.3)",
-    "Vvddio vddio_src 0 pwl(0 3.3 10u)",
-    "Vvddio vddio_src 0 pwl(0 3.3 10u high)",
-    "Vvddio vddio_src 0 pwl(0 3.3 10u 3.4 5u 3.5)",
-])
-def test_pwl_points_refuse_a_garbled_source(source):
-    with pytest.raises(BenchError):
-        bench.pwl_points(source)
-
-
-def test_passing_time_known_answers():
-    points = [(0, 3.30), (10e-6, 3.38), (450e-6, 3.60), (460e-6, 3.60), (470e-6, 3.52), (910e-6, 3.30)]
-    assert bench.passing_time(points, 3.484, "rise") == pytest.approx(218e-6)
-    assert bench.passing_time(points, 3.40, "fall") == pytest.approx(710e-6)
-    assert bench.passing_time(points, 3.70, "rise") is None
-
-
-def test_shortened_ends_the_transient_early_only():
-    text = "title\ntran 0.1u 910u 0 0.2u\n.end\n"
-    assert "tran 0.1u 0.000258 0 0.2u" in bench.shortened(text, 258e-6)
-    assert bench.shortened(text, 1e-3) == text
-    with pytest.raises(BenchError, match="no transient"):
-        bench.shortened("title\n.end\n", 258e-6)
-
-
 # overvoltage flag while off
 
 def off_wave(dip_at=None, dip=0.0):

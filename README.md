@@ -125,7 +125,7 @@ Other targets are used while designing:
 
 `signoff sim signoff/sophy.toml references --corner typical,slow_cold,fast_hot` runs the testbench that shows the flag with the reference or the bias missing. No row judges it, so `signoff run` leaves it out, and the datasheet gives its figures.
 
-`.ci/run` installs the system packages it uses and passes with an empty `HOME`. The CI run of this release, on a clean clone of commit 7a6b99f, took 13 min 42 s of wall time on 8 cores: 440 pytest tests passed, the rows of `signoff/sophy.toml` took 679 s and its faults 75 s. Every whole-IP run uses ngspice's KLU solver, because the extracted divider's bar-to-bar coupling made Sparse 1.3 about seven times slower (see the failure notes). The one commit after that run merges two tests of the model bench into one parametrized test and changes this paragraph.
+`.ci/run` installs the system packages it uses and passes with an empty `HOME`. The last CI run of this release, on a clean clone of commit 7077667, took 14 min 15 s of wall time on 8 cores: 431 pytest tests passed, the rows of `signoff/sophy.toml` took 692 s and its faults 99 s, with the same figures as the run that the tables above come from (commit 7a6b99f). Every whole-IP run uses ngspice's KLU solver, because the extracted divider's bar-to-bar coupling made Sparse 1.3 about seven times slower (see the failure notes). The one commit after that run changes only this paragraph.
 
 Five planted faults in `tests/faults/`, in seven fault entries, are applied by signoff's fault check to a copy of the project and must each fail a check that passes without it:
 

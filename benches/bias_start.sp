@@ -25,13 +25,14 @@ Rinp common inp 10k
 Rinn common inn 10k
 
 * other gates on en and enb in the monitor: shifter pull-downs, output NAND,
-* divider tap clamp, output clamps, and 150 um of route each
+* divider tap and top clamps, output clamps, and 150 um of route each
 XLen_shift 0 en 0 0 sg13_hv_nmos w=2u l=0.45u
 XLen_nand_n 0 en 0 0 sg13_lv_nmos w=1u l=0.13u
 XLen_nand_p vdd en vdd vdd sg13_lv_pmos w=1u l=0.13u
 Cwire_en en 0 15f
 XLenb_shift 0 enb 0 0 sg13_hv_nmos w=2u l=0.45u
 XLenb_tap 0 enb 0 0 sg13_hv_nmos w=0.5u l=4u
+XLenb_top 0 enb 0 0 sg13_hv_nmos w=4u l=0.45u
 XLenb_mirror 0 enb 0 0 sg13_lv_nmos w=0.15u l=0.13u
 XLenb_cmp 0 enb 0 0 sg13_lv_nmos w=0.15u l=0.13u
 Cwire_enb enb 0 15f

@@ -24,6 +24,10 @@ OV_ASSERT_AT_OR_ABOVE_V = 0.6193
 OV_RELEASE_AT_OR_BELOW_V = 0.5750
 
 
+# enables of the reenable bench: the first, then after 0.1, 0.5, 1 and 2 us low
+REENABLE_CYCLES = 5
+
+
 class MeasureError(Exception):
     pass
 
@@ -318,6 +322,34 @@ def enable(wave, vdd, band=("bor_n_band_low", "bor_n_band_high")):
     }
 
 
+def reenable(wave, vdd):
+    """Time from each rising en edge until the flag last enters 90 % of vdd, and the low time before it.
+
+    The first enable follows the run's start with en low. Each enable must end with the flag
+    released before en falls again, or at the end of the run after the last one.
+    """
+    time, flag, half = wave["time"], wave["bor_n"], vdd / 2
+    starts = crossings(time, wave["en"], half, "rise")
+    stops = crossings(time, wave["en"], half, "fall")
+    if not starts or len(stops) not in (len(starts), len(starts) - 1):
+        raise MeasureError(f"expected en to rise and fall in turn, got {len(starts)} rising and {len(stops)} falling edges")
+    if any(not (start < stop) for start, stop in zip(starts, stops)) or \
+            any(not (stop < start) for stop, start in zip(stops, starts[1:])):
+        raise MeasureError("the en edges do not alternate")
+    ends = stops + [time[-1]] if len(stops) < len(starts) else stops
+    cycles = []
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        low_s = start - stops[index - 1] if index else None
+        if at(time, flag, start) > 0.1 * vdd:
+            raise MeasureError(f"the flag was not asserted when en rose at {start * 1e6:.3f} us")
+        if at(time, flag, end) < 0.9 * vdd:
+            raise MeasureError(f"the flag was not released {1e6 * (end - start):.2f} us after en rose "
+                               f"at {start * 1e6:.3f} us")
+        entries = [moment for moment in crossings(time, flag, 0.9 * vdd, "rise") if start < moment <= end]
+        cycles.append((low_s, entries[-1] - start))
+    return cycles
+
+
 def powerup(wave, vdd):
     """Highest flag level before its release on a rising VDDIO ramp."""
     time, vddio, flag = wave["time"], wave["vddio"], wave["bor_n"]
@@ -609,6 +641,17 @@ def run(bench):
     if bench == "enable":
         columns = ["en", "bor_n", "bor_n_low", "bor_n_band_low", "bor_n_band_high"]
         return enable(read_wave(here / "enable.txt", columns), vdd)
+    if bench == "reenable":
+        figures = {}
+        for level in ("3v0", "above"):
+            wave = read_wave(here / f"reenable_{level}.txt", ["en", "bor_n"])
+            cycles = reenable(wave, vdd)
+            if len(cycles) != REENABLE_CYCLES:
+                raise MeasureError(f"reenable_{level}.txt holds {len(cycles)} enables, expected {REENABLE_CYCLES}")
+            for low_s, ready_s in cycles:
+                after = "first" if low_s is None else f"off{round(1e9 * low_s)}"
+                figures[f"ready_{level}_{after}_ns"] = 1e9 * ready_s
+        return {"ready_ns": max(figures.values()), **figures}
     if bench == "powerup":
         figures = {}
         for name in ("fast", "slow"):

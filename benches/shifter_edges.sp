@@ -17,7 +17,7 @@ xmirror mirror_out vdd_src bench_ibias
 xbias en 0 mirror_out nbias enb ov_on ov_off vdd 0 sophy_bias
 
 * other gates on en and enb in the monitor: core tail switch and clamps,
-* output NAND, divider tap clamp, output clamps, and 150 um of route each
+* output NAND, divider tap and top clamps, output clamps, and 150 um of route each
 XLen_tail 0 en 0 0 sg13_hv_nmos w=4u l=0.45u
 XLen_clampa vdd en vdd vdd sg13_lv_pmos w=0.3u l=1u
 XLen_clampb vdd en vdd vdd sg13_lv_pmos w=0.3u l=1u
@@ -25,6 +25,7 @@ XLen_nand_n 0 en 0 0 sg13_lv_nmos w=1u l=0.13u
 XLen_nand_p vdd en vdd vdd sg13_lv_pmos w=1u l=0.13u
 Cwire_en en 0 15f
 XLenb_tap 0 enb 0 0 sg13_hv_nmos w=0.5u l=4u
+XLenb_top 0 enb 0 0 sg13_hv_nmos w=4u l=0.45u
 XLenb_mirror 0 enb 0 0 sg13_lv_nmos w=0.15u l=0.13u
 XLenb_cmp 0 enb 0 0 sg13_lv_nmos w=0.15u l=0.13u
 Cwire_enb enb 0 15f

@@ -5,7 +5,7 @@ SOPHY lv device stress in settled states
 * the first run pulses en and ov_en at the corner's supplies, later runs hold settled states
 * en rises at 5 us, ov_en pulses at 8 and 13 us, en falls at 15 us with ov_en high,
 * and en pulses again from 18 to 22 us in window mode
-.param supply={vdd} enable=0 window=0 rail={vddio} shifter=0 toggle=1
+.param supply={vdd} enable=0 window=0 rail={vddio} shifter=1 toggle=1
 .param held={enable * supply} pulsed={toggle ? supply : enable * supply}
 .param window_held={window * supply} window_pulsed={toggle ? supply : window * supply}
 Vvddio vddio_src 0 {rail}
@@ -18,6 +18,8 @@ Vov_en ov_en_src 0 pwl(0 {window_held} 8u {window_held} 8.005u {window_pulsed} 1
 xh vddio_src vdd_src vref_src en_src ov_en_src bor_n ov_n harness
 
 * start the level shifter in a chosen state; with the core supply up, en overrides it
+* The first run starts it as en low sets it. Forced the other way, the switch holds the top at
+* VDDIO while both clamps are on, and the top clamp then pulls the tap below ground as en takes over.
 .ic v(xh.xdut.top_off)={shifter * rail}
 
 .control

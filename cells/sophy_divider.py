@@ -42,6 +42,11 @@ XRD2 vss vss vss {UNIT}
 * clamped tap once the switch is open.
 XMC tap enb vss vss sg13_hv_nmos w=0.5u l=4u ; 12.5 pA/um at Vgs 0 and L 2, fast_hot table, so a few pA at L 4
 
+* top clamp
+* The top is discharged with the tap, so that the capacitors empty in the string's own ratio and
+* the taps land on that ratio at the next enable, however short the power-down.
+XMT top enb vss vss sg13_hv_nmos w=4u l=0.45u ; 22 uA/um at Vgs 1.08 V, slow_cold table, so the top falls from 3.6 V to 10 % within 25 ns of en (extracted IP, slow_cold)
+
 * Compensate each tap so that its capacitive ratio equals its resistive one
 * XCB and XCOB have their top plate on vss, so that each tap's pair shares one Metal5 plate
 * in the layout. XCT, XCO and XCM carry at most 3.0 V (XCO at VDDIO = 3.65 V), far under the

@@ -24,7 +24,7 @@ Block diagram
 
               +----------------+  top_off   +-----------------------------------+
     en ------>| level shifter  |----------->| divider: hv switch, 105 Ru, tap,  |
-    vddio --->| (sg13_hv)      |            | 4 Ru, ov_tap, 23 Ru, hv clamp, MIM|
+    vddio --->| (sg13_hv)      |            | 4 Ru, ov_tap, 23 Ru, clamps, MIM  |
               +----------------+            +--------+------------------+-------+
                     ^ en, enb                   tap |           ov_tap |
               +-----+----------+  nbias  +----------v-------+  +-------v----------+
@@ -57,7 +57,7 @@ Modes
      - ``ov_n``
    * - low
      - any
-     - open, tap clamped
+     - open, top and tap clamped
      - off, clamped
      - off, clamped to its no-overvoltage side
      - low
@@ -314,11 +314,17 @@ typical corner, which for the trip is the mean of its 30 samples.
      - 21.8 nA (fast_hot)
      - 18 nA or less (own row, not met)
      - extracted IP, ``a5_ext_pd`` (see Power-down)
-   * - ``bor_n`` correct after ``en`` rises, VDDIO healthy
+   * - ``bor_n`` correct after ``en`` rises from a long power-down, VDDIO at the corner's level (3.3 V or 3.6 V)
      - 80.0 ns (fast_hot)
      - 106.2 ns
      - 122.1 ns (slow_cold)
      - 2 us or less
+     - extracted IP, CI 2026-12-26
+   * - ``bor_n`` correct after ``en`` rises, first and after 0.1, 0.5, 1 and 2 us low, VDDIO at 3.0 V and 98 mV above the rising trip, worst case
+     - 160 ns (slow_cold)
+     - 195 ns
+     - 1688 ns (fast_hot)
+     - 2 us or less (own row)
      - extracted IP, CI 2026-12-26
    * - ``bor_n`` asserted after ``en`` falls, VDDIO healthy
      - 2.9 ns (fast_hot)
@@ -736,7 +742,10 @@ Power-down
 ----------
 
 When you pull ``en`` low, the level shifter lifts ``top_off`` to VDDIO, which
-opens the divider's hv PMOS switch, and an hv NMOS clamps the tap to ground.
+opens the divider's hv PMOS switch, and two hv NMOS clamps pull the top of the
+string and the tap to ground. The capacitors of the divider then empty in the
+string's own ratio, so the taps land on that ratio at the next enable however
+briefly ``en`` was low.
 The bias gates are clamped, the series switch opens ``ibias`` so that your
 mirror saturates instead of passing 1 uA, and an hv switch under the tail
 mirror opens the comparator. ``bor_n`` is asserted through the NAND with
@@ -794,8 +803,29 @@ Enable, with VDDIO above the rising trip and with VDDIO at 2.7 V::
     (2.7 V)
 
 ``t_en`` is measured from ``en`` at ``vdd``/2 to the last rising edge of
-``bor_n``, and is 80 to 122 ns over the corners against the 2 us
-specification. With VDDIO at 2.7 V the flag stays asserted, and so it does
+``bor_n``. After a long power-down (``en`` low since the start of the run)
+with VDDIO at the corner's level (3.3 V at typical, 3.6 V at slow_cold and
+fast_hot) it is 80 to 122 ns over the corners, against the 2 us
+specification.
+
+The reenable testbench raises ``en`` after a long power-down and then again
+after ``en`` was low for 0.1, 0.5, 1 and 2 us, with VDDIO at 3.0 V and at
+98 mV above the rising trip (20 mV at the comparator input), and times each
+release to the last time ``bor_n`` enters 90 % of ``vdd``. The worst of these
+is 195 ns at typical, 160 ns at slow_cold and 1688 ns at fast_hot. The
+1688 ns is VDDIO at 3.0 V, about 5 mV at the comparator input above the
+rising trip at fast_hot, where the tap lands about 22 mV low when the switch
+closes and settles through the string. The first enable at 3.0 V takes as
+long. With mismatch the rising trip of a part can lie within a few
+millivolts of 3.0 V. Over 12 mismatch samples at fast_hot (``signoff sim
+signoff/sophy.toml reenable --corner fast_hot --samples 12``, extracted IP)
+the release at 3.0 V took 1.20 to 2.36 us, and at 98 mV above each sample's
+own rising trip 113 to 155 ns. Count on the 2 us only with VDDIO at least
+98 mV above the rising trip. A copy of the testbench with ``ov_en`` high, run
+once on the extracted IP at the three corners, gave at most 239, 172 and
+1717 ns, with ``ov_n`` high throughout.
+
+With VDDIO at 2.7 V the flag stays asserted, and so it does
 with VDDIO between the trips (2.91 V and 2.935 V), because the IP comes out
 of power-down with the flag asserted and releases it only above the rising
 trip. When ``en`` falls, ``bor_n`` is pulled low through the NAND and the

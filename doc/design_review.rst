@@ -8,8 +8,9 @@ reading of the plan added row S1, and a reading of the plan for the drawn core,
 the model and the datasheet added R10 to R14. A run of the first release as
 built added R15 to R19 and R24, and a reading of the plan for the drawn IP and
 the window monitor added R20 to R23 and the notes at the end. A run of release
-2 as built added R25 to R30, and a reading of the plan for release 3 added R31
-to R35. R34 belongs to the hysteresis flattening, which is not built. Figures named
+2 as built added R25 to R30, a reading of the plan for release 3 added R31
+to R35, and a run of release 3a as built added R36. R34 belongs to the
+hysteresis flattening, which is not built. Figures named
 here come from the CI run listed in the README unless a row names another run.
 
 .. list-table::
@@ -369,6 +370,12 @@ here come from the CI run listed in the README unless a row names another run.
        strap's window.
      - signoff's ``lef`` check; ``make layout`` fails on Metal5 in a strap's
        window; ``make route``
+   * - R36
+     - After 0.1 to 2 us of power-down, VDDIO at 3.0 V, the flag took up to
+       3.4 us, since only the tap was clamped.
+     - Missed the enable row
+     - An hv NMOS clamps the top too.
+     - ``reenable_time`` row
 
 Notes of the release-2 review
 -----------------------------

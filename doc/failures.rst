@@ -571,6 +571,60 @@ strap, with the same four rows of Via4 cuts, and the fault is caught again
 (``signoff run signoff/sophy_core.toml --only drc,lvs,pex,lef,faults``, run
 ``core_faults``).
 
+Flag late after a short power-down near the rising trip
+-------------------------------------------------------
+
+With ``en`` low for 0.1 to 2 us and raised again, VDDIO at 3.0 V (about 6 mV
+at the tap above the rising trip at typical), ``bor_n`` was released 2.42 to
+3.41 us after ``en`` on the extracted IP at typical, against the 2 us of the
+enable row. With VDDIO 98 mV above the rising trip (20 mV at the tap) it took
+1.29 to 2.29 us, and the first enable of the run 0.19 us (``signoff sim
+signoff/sophy.toml reenable --corner typical``, run ``re_base``). The worst
+cases at slow_cold and fast_hot were 3.45 and 3.16 us (run ``re_old``). The enable
+bench raises ``en`` once from an operating point, where the divider starts
+empty, and only at the corner's VDDIO, 2.7 V and inside the band, so it never
+showed this.
+
+While ``en`` was low only the tap was clamped. The top, cut off by the open
+switch, discharged through the 105-unit upper arm in about a microsecond, so
+after a short power-down XCT, XCO and XCM still held charge out of the
+string's ratio. When the switch closed, the tap landed about 0.2 V low and
+came back through the string with a time constant of about 0.85 us, and the
+comparator, which had already resolved to the asserted side, released only
+once the tap passed the rising trip.
+
+An hv NMOS of 4/0.45 um (XMT) now clamps the top to vss on ``enb`` beside the
+tap clamp. The top falls to 10 % within 25 ns of ``en`` (extracted IP,
+slow_cold, VDDIO 3.6 V, run ``topfall``), so the capacitors empty in the
+string's ratio and the taps land on it at the next enable. The worst release
+over the four power-downs and both levels fell to 195, 160 and 1688 ns at
+typical, slow_cold and fast_hot on the extracted IP (run ``re_ext``), and it
+is now the ``reenable_time`` row. The 1688 ns at fast_hot is the first enable
+at 3.0 V, which read 1697 ns before the change. There the divider's compensation
+leaves the tap 21.7 mV low 100 ns after ``en`` (run ``tapstep``), against
+3.7 mV at slow_cold, and raising the compensation would make the tap overshoot
+at slow_cold, where 2.935 V lies only about 1.4 mV at the tap above the
+band's middle. Over 12 mismatch samples at fast_hot the 3.0 V case took 1.20
+to 2.36 us, because a sample's rising trip reached 2.988 V, 2.4 mV at the tap
+below the level (run ``re_mc``).
+
+The power-down current at fast_hot was 21.802 nA after the change against
+21.801 nA before (VDDIO 2.459 against 2.458 nA), because the switch's leakage
+now flows through the top clamp with the top at ground rather than 2.6 mV above
+it (runs ``chk1`` and ``pw``).
+
+The first stress run on the new divider read a peak of 1.713 V at fast_hot,
+16 ns into its transient (run ``chk1``). The bench set ``top_off`` to 0 V at
+the start of that run with ``en`` low, so the switch held the top at VDDIO
+while both clamps were on, and when ``en`` took over the level shifter the top
+clamp pulled the top down and, through XCT, the tap 0.4 V below ground. No
+state with ``vdd`` up holds the switch closed while ``en`` is low, so the
+first run now starts the level shifter as ``en`` low sets it. On the corrected
+bench the IP before the change read 1.2723, 1.3415 and 1.3831 V at typical,
+slow_cold and fast_hot, and the IP after it 1.2779, 1.3398 and 1.3831 V (runs
+``st`` of both). Each peak is still an ``en`` edge, the typical one at
+``en`` falling in the brown-out NAND's stack.
+
 Testbench and script faults met on the way
 ------------------------------------------
 

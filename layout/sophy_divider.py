@@ -4,7 +4,7 @@ import sys
 
 from draw import (ACTIV, CONT, EXTBLOCK, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, NWELL, POLYRES, PSD,
                   RING_W, SALBLOCK, THICKGATEOX, TOPMETAL1, TOPVIA1, VIA2, VIA3, VIA4, VMIM, column, cut, cuts_along,
-                  frame, label, m1, new_cell, rect, tie_frame, via1, via2, write)
+                  frame, label, m1, new_cell, rect, stack, tie_frame, via1, via2, write)
 
 new_cell("sophy_divider")
 
@@ -36,9 +36,13 @@ RISER_X, RISER_PITCH = 137.0, 0.6
 EXIT_Y, EXIT_SHIELD_LOW, EXIT_SHIELD_HIGH = 4.3, 3.7, 4.9
 TOP_RISER_X, ENB_X, ENB_Y = 1.7, 1.0, 82.4
 
-# hv switch above the left end of the row, hv clamp at the bottom right beside the tap exit
+# hv switch above the left end of the row, hv tap clamp at the bottom right beside the tap exit
 SW_X, SW_Y, SW_W, SW_L = 3.5, 83.0, 10.0, 0.45
 CL_X, CL_Y, CL_W, CL_L = 127.5, 1.8, 0.5, 4.0
+
+# hv top clamp beside the switch, its gate on the enb line
+TC_X, TC_W, TC_L = 17.5, 4.0, 0.45
+TC_Y = ENB_Y - 0.35 - TC_L / 2
 
 # MIM capacitors under the row, top edges aligned: (left edge, side)
 # XCB and XCT share the tap's Metal5 plate, XCO and XCOB the ov_tap plate, so every top plate
@@ -250,12 +254,31 @@ pad(METAL1, SW_X + SW_W + 0.8, SW_Y + 1.0)
 via1(SW_X + SW_W + 0.8, SW_Y + 1.0)
 rect(METAL2, SW_X + SW_W + 0.65, TOP_Y - 0.15, SW_X + SW_W + 0.95, SW_Y + 1.15)
 
+# draw the hv top clamp XMT: one 4 um finger with a horizontal gate, drain below to the top track and source
+# above to the ring
+rect(ACTIV, TC_X, TC_Y, TC_X + TC_W, TC_Y + 0.7 + TC_L)
+rect(THICKGATEOX, TC_X - 1.0, TC_Y - 0.5, TC_X + TC_W + 0.7, TC_Y + 0.7 + TC_L + 0.5)
+rect(GATPOLY, TC_X - 0.53, TC_Y + 0.35, TC_X + TC_W + 0.18, TC_Y + 0.35 + TC_L)
+cut(TC_X - 0.305, ENB_Y)
+stack(TC_X - 0.305, ENB_Y)
+drain_y, source_y = TC_Y + 0.15, TC_Y + 0.55 + TC_L
+for y in (drain_y, source_y):
+    for x in cuts_along(TC_X + 0.3, TC_X + TC_W, 0.34):
+        cut(x, y)
+    rect(METAL1, TC_X + 0.3, y - 0.13, TC_X + TC_W - 0.02, y + 0.13)
+tc_drain_x = TC_X + TC_W - 0.3
+m1(tc_drain_x, TOP_Y - 0.15, drain_y)
+pad(METAL1, tc_drain_x, TOP_Y)
+via1(tc_drain_x, TOP_Y)
+track(TOP_Y, SW_X + SW_W + 0.8, tc_drain_x + 0.15)
+m1(TC_X + TC_W / 2, source_y, HEIGHT - 0.13)
+
 # bring vddio out from the well-tie ring
 via1(SW_X - 1.82, SW_Y + 2.8)
 rect(METAL2, 0.0, SW_Y + 2.65, SW_X - 1.67, SW_Y + 2.95)
 label("vddio", METAL2, 0.3, SW_Y + 2.8)
 
-# draw the hv clamp XMC beside the tap exit, source on the ring and drain up to the tap
+# draw the hv tap clamp XMC beside the tap exit, source on the ring and drain up to the tap
 rect(ACTIV, CL_X, CL_Y, CL_X + CL_L + 0.7, CL_Y + CL_W)
 rect(THICKGATEOX, CL_X - 0.5, CL_Y - 0.75, CL_X + CL_L + 1.2, CL_Y + CL_W + 0.5)
 rect(GATPOLY, CL_X + 0.35, CL_Y - 0.38, CL_X + 0.35 + CL_L, CL_Y + CL_W + 0.18)
@@ -286,7 +309,7 @@ label("vss", METAL2, WIDTH - 0.5, EXIT_SHIELD_LOW)
 rect(METAL2, ENB_X - 0.15, gate_y - 0.15, gate_x + 0.15, gate_y + 0.15)
 via2(ENB_X, gate_y)
 rect(METAL3, ENB_X - 0.15, gate_y - 0.15, ENB_X + 0.15, ENB_Y + 0.15)
-rect(METAL3, 0.0, ENB_Y - 0.15, ENB_X + 0.15, ENB_Y + 0.15)
+rect(METAL3, 0.0, ENB_Y - 0.15, TC_X - 0.305 + 0.15, ENB_Y + 0.15)
 label("enb", METAL3, 0.3, ENB_Y)
 
 # place the capacitors: XCB tap to vss, XCT top to tap, XCO top to ov_tap, XCOB ov_tap to vss, XCM top to n77

@@ -334,6 +334,113 @@ def test_enable_without_band_copies_fails():
         measure.enable(wave, VDD)
 
 
+# enable after short power-downs
+
+REENABLE_EN = [(0.5e-6, 4.5e-6), (4.6e-6, 8.6e-6), (9.1e-6, 13.1e-6), (14.1e-6, 18.1e-6), (20.1e-6, None)]
+
+
+def reenable_wave(readies, end=24.1e-6, dt=5e-9):
+    """en high over REENABLE_EN, the flag released a given time after each rise and asserted 20 ns after en falls."""
+    time = [k * dt for k in range(int(round(end / dt)) + 1)]
+    en, flag = [], []
+    for moment in time:
+        high, released = False, False
+        for (start, stop), ready in zip(REENABLE_EN, readies):
+            high = high or start <= moment and (stop is None or moment < stop)
+            released = released or start + ready <= moment and (stop is None or moment < stop + 20e-9)
+        en.append(VDD if high else 0.0)
+        flag.append(VDD if released else 0.0)
+    return {"time": time, "en": en, "bor_n": flag}
+
+
+def test_reenable_known_times_and_low_times():
+    cycles = measure.reenable(reenable_wave([100e-9, 1500e-9, 300e-9, 700e-9, 200e-9]), VDD)
+    assert [low is None if index == 0 else round(low * 1e9) for index, (low, _) in enumerate(cycles)] == \
+        [True, 100, 500, 1000, 2000]
+    assert [ready * 1e9 for _, ready in cycles] == pytest.approx([100, 1500, 300, 700, 200], abs=10)
+
+
+def test_reenable_takes_the_last_entry_after_a_glitch():
+    wave = reenable_wave([300e-9] * 5)
+    wave["bor_n"] = [0.0 if 4.7e-6 < moment < 5.2e-6 else level for moment, level in zip(wave["time"], wave["bor_n"])]
+    cycles = measure.reenable(wave, VDD)
+    assert cycles[1][1] * 1e9 == pytest.approx(600, abs=10)
+
+
+def test_reenable_late_release_fails():
+    wave = reenable_wave([300e-9, 4.5e-6, 300e-9, 300e-9, 300e-9])
+    with pytest.raises(MeasureError, match="not released"):
+        measure.reenable(wave, VDD)
+
+
+def test_reenable_flag_released_before_en_fails():
+    wave = reenable_wave([300e-9] * 5)
+    wave["bor_n"] = [VDD if 4.5e-6 <= moment < 4.7e-6 else level for moment, level in zip(wave["time"], wave["bor_n"])]
+    with pytest.raises(MeasureError, match="not asserted"):
+        measure.reenable(wave, VDD)
+
+
+def test_reenable_swapped_en_fails():
+    wave = reenable_wave([300e-9] * 5)
+    wave["en"] = [VDD - level for level in wave["en"]]
+    with pytest.raises(MeasureError):
+        measure.reenable(wave, VDD)
+
+
+def write_reenable(folder, readies_3v0, readies_above):
+    for level, readies in (("3v0", readies_3v0), ("above", readies_above)):
+        write_wave(folder / f"reenable_{level}.txt", ["en", "bor_n"], reenable_wave(readies))
+
+
+def reenable_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_command_line_reenable_takes_the_worst_in_both_orders(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_reenable(tmp_path, [100e-9, 2500e-9, 300e-9, 300e-9, 300e-9], [200e-9, 400e-9, 400e-9, 400e-9, 400e-9])
+    assert measure.main(["reenable"]) == 0
+    figures = reenable_figures(capsys)
+    assert figures["ready_ns"] == pytest.approx(2500, abs=10)
+    assert figures["ready_3v0_off100_ns"] == pytest.approx(2500, abs=10)
+    assert figures["ready_above_first_ns"] == pytest.approx(200, abs=10)
+    write_reenable(tmp_path, [200e-9, 400e-9, 400e-9, 400e-9, 400e-9], [100e-9, 300e-9, 300e-9, 300e-9, 2500e-9])
+    assert measure.main(["reenable"]) == 0
+    figures = reenable_figures(capsys)
+    assert figures["ready_ns"] == pytest.approx(2500, abs=10)
+    assert figures["ready_above_off2000_ns"] == pytest.approx(2500, abs=10)
+
+
+def test_command_line_reenable_missing_level_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_wave(tmp_path / "reenable_3v0.txt", ["en", "bor_n"], reenable_wave([300e-9] * 5))
+    assert measure.main(["reenable"]) == 1
+    assert "reenable_above.txt is missing" in capsys.readouterr().err
+
+
+def test_command_line_reenable_short_run_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    for level in ("3v0", "above"):
+        write_wave(tmp_path / f"reenable_{level}.txt", ["en", "bor_n"], reenable_wave([300e-9] * 5, end=16e-6))
+    assert measure.main(["reenable"]) == 1
+    assert "expected 5" in capsys.readouterr().err
+
+
+def test_command_line_reenable_garbled_line_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    write_reenable(tmp_path, [300e-9] * 5, [300e-9] * 5)
+    path = tmp_path / "reenable_above.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["reenable"]) == 1
+    assert "not numeric" in capsys.readouterr().err
+
+
 # power-up
 
 def powerup_wave(release_v, glitch=0.0):

@@ -5,7 +5,7 @@ SOPHY watches the 3.3 V I/O rail (VDDIO) of a power-management chip on IHP SG13G
 ```
             +----------------+  top_off   +-----------------------------------+
   en ------>| level shifter  |----------->| divider: hv switch, 105 Ru, tap,  |
-  vddio --->| (sg13_hv)      |            | 4 Ru, ov_tap, 23 Ru, hv clamp, MIM|
+  vddio --->| (sg13_hv)      |            | 4 Ru, ov_tap, 23 Ru, clamps, MIM  |
             +----------------+            +--------+------------------+-------+
                   ^ en, enb                   tap |           ov_tap |
             +-----+----------+  nbias  +----------v-------+  +-------v----------+
@@ -37,9 +37,10 @@ Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on a clea
 | Midpoint mismatch sigma, 30 samples | 2.0 mV or less | 1.28 mV | typical only | extracted IP |
 | Response into 2 pF, 20 mV past the falling threshold | 300 ns or less | 83 ns | 87 ns (fast_hot) | extracted IP |
 | Total power at 3.3 V and 1.2 V | 20 uW or less | 10.5 uW | typical only | extracted IP |
-| Flag correct after enable | 2 us or less | 106 ns | 122 ns (slow_cold) | extracted IP |
+| Flag correct after enable from a long power-down, VDDIO at the corner's level | 2 us or less | 106 ns | 122 ns (slow_cold) | extracted IP |
+| Flag correct after enable, first and after 0.1 to 2 us low, VDDIO at 3.0 V and 20 mV at the comparator input above the rising trip (own row) | 2 us or less | 195 ns | 1688 ns (fast_hot) | extracted IP |
 | Flag after enable with VDDIO at 2.7 V | 0.1 V or less | 1.0 uV | 3.1 uV (fast_hot) | extracted IP |
-| Flag after enable with VDDIO between the trips (own row) | 0.1 V or less | 1.0 uV | 3.2 uV (fast_hot) | extracted IP |
+| Flag after enable with VDDIO at 2.91 V and 2.935 V, between the trips (own row) | 0.1 V or less | 1.0 uV | 3.2 uV (fast_hot) | extracted IP |
 | Flag while disabled | 0.1 V or less | 0.2 uV | 2.3 uV (fast_hot) | extracted IP |
 | Flag glitch on a rising VDDIO ramp (5 us and 200 us) | 0.1 V or less | 0.01 uV | 2.1 uV (fast_hot) | extracted IP |
 | Flag edges on a rippled down-up ramp | exactly 2 | 2 | 2 | extracted IP |
@@ -134,7 +135,7 @@ Five planted faults in `tests/faults/`, in seven fault entries, are applied by s
 
 | Fault | Caught by |
 |---|---|
-| The divider's tap clamp driven from en instead of enb, in the top cell's schematic and its layout | function_typical row |
+| The divider's clamp input driven from en instead of enb, in the top cell's schematic and its layout | function_typical row |
 | The cross-coupled loads equal to the diode loads, in the schematic and in the layout script | hysteresis row, and model_width row in a second entry |
 | The core's substrate-tie ring drawn without its p+ implant | the kit's DRC in `signoff/sophy_core.toml`, and LU.b in `make rules` |
 | The outb route from the core to the output stage drawn with a 40 um detour, which LVS cannot see | ip_equal_wiring row on the whole IP's extraction |
@@ -146,7 +147,7 @@ signoff takes a command bench's figures only when the command simulates the cell
 
 | Block | File | Key sizes |
 |---|---|---|
-| Divider | `cells/sophy_divider.spice`, written by `cells/sophy_divider.py` | 105 + 4 + 23 rppd units of 0.5/24 um (12.5 kOhm each), dummies at both ends, hv PMOS switch 20/0.45 um, hv NMOS tap clamp 0.5/4 um, MIM capacitors of 1.21 pF from each tap to vss, 331 fF and 273 fF from the top to the taps and 152 fF into the upper arm |
+| Divider | `cells/sophy_divider.spice`, written by `cells/sophy_divider.py` | 105 + 4 + 23 rppd units of 0.5/24 um (12.5 kOhm each), dummies at both ends, hv PMOS switch 20/0.45 um, hv NMOS top clamp 4/0.45 um and tap clamp 0.5/4 um, MIM capacitors of 1.21 pF from each tap to vss, 331 fF and 273 fF from the top to the taps and 152 fF into the upper arm |
 | Level shifter | `cells/sophy_level_shifter.spice` | hv NMOS pull-downs 2/0.45 um, cross-coupled hv PMOS 0.5/2 um |
 | Bias | `cells/sophy_bias.spice` | enable inverter, NAND2 and inverter for ov_on = en AND ov_en, series switch 0.15/0.13 um, four-unit NMOS diode (1/4 um units) on an hv NMOS switch of 2/0.45 um, clamp 0.15/0.13 um |
 | Comparator | `cells/sophy_comparator.spice` | eight-unit tail (2 uA) on an hv NMOS switch of 4/0.45 um, input pair of 4 x 3/2 um a side, diode loads of 5 units and cross-coupled loads of 7 units of 0.8/2 um PMOS |
@@ -157,7 +158,7 @@ The beta ratio of the load is 7/5 rather than the weak-inversion value of about 
 
 The power-down current is set by leakage at fast_hot. An sg13_hv NMOS switch, driven by en, sits under the sources of the tail mirror, where en gives it the whole supply as gate drive, and a half-width copy sits under the bias diode, so both sources are lifted by the same few millivolts and the 2:1 mirror ratio holds. The switches and clamps that are off while the monitor is disabled are sg13_lv NMOS of 0.15/0.13 um, because the halo implant makes sg13_lv NMOS leak least at the shortest length (6 nA/um at L = 0.13 um against 32 nA/um at 2 um). The output inverter's PMOS was made 4/0.5 um, since sg13_lv PMOS leaks less per um as L grows. These changes took the power-down current from 204 nA to 18.2 nA at fast_hot, and every binding row stayed met. The window monitor's second core and output stage raised it to 36.6 nA, mostly through a path around the overvoltage stage's foot switch. The mirn clamp now returns to the foot, so the foot switch carries every leak of that mirror, and the devices that are off with the supply across them in both output stages are as narrow as the 50 ns output stage rows allow, because an off sg13_lv PMOS leaks in step with its drive at any length, so the flag driver's PMOS is now 1.5/0.5 um. The extracted IP now draws 21.8 nA at fast_hot (VDDIO 2.46, vdd 17.13, ibias 2.21 nA), against the project's own aim of 18 nA, which stays open. The datasheet gives the figures by supply, and the failure notes the attempts and the blocks that hold the rest.
 
-The layout is drawn by one short gdstk script a block in `layout/`, which share the drawing helpers of `layout/draw.py`, and by `layout/sophy.py` for the top cell (picture in `doc/sophy_layout.png`). The divider is one row of 134 identical rppd bars of 0.5 x 24 um: a dummy, the upper-arm units, the 23 lower-arm units in the middle with the four units between the taps two on each side, more upper-arm units and a dummy, so the arms of both taps share the row's centre within half a pitch and a linear gradient across the row cancels to first order. Its five MIM capacitors stand under the row, and the hv switch and tap clamp sit in thick oxide at the ends. A vss shield separates the bar heads from the long tracks under the row. The comparator core holds, from the bottom, the hv tail switch, the tail mirror row, the input pair as a cross-quad (AABB over BBAA), and the PMOS loads in two rows inside one NWell. One mirror about its vertical centre line swaps side A and side B everywhere, so outa and outb are mirror-image routes. The bias, the core and the output stage are stacked on that centre line beside the divider, so en reaches the bias and the core on one straight Metal3 line and outa and outb rise to the output stage's two mirrors as mirror images. The overvoltage core and its output stage are stacked above them on the same line, both mirrored left to right, so the overvoltage tap reaches the core's inn from the divider side and vref reaches its inp from the right. Each tap runs to its core on Metal2 between two vss shields, and ov_on, ov_off and nbias rise to the overvoltage stack on the right. The level shifter sits at the divider's switch end, in an NWell of its own on vddio. Every block has a p+ substrate-tie ring, and Metal1 straps join the rings.
+The layout is drawn by one short gdstk script a block in `layout/`, which share the drawing helpers of `layout/draw.py`, and by `layout/sophy.py` for the top cell (picture in `doc/sophy_layout.png`). The divider is one row of 134 identical rppd bars of 0.5 x 24 um: a dummy, the upper-arm units, the 23 lower-arm units in the middle with the four units between the taps two on each side, more upper-arm units and a dummy, so the arms of both taps share the row's centre within half a pitch and a linear gradient across the row cancels to first order. Its five MIM capacitors stand under the row. The hv switch and the top clamp beside it sit in thick oxide at the left end, and the tap clamp at the right end. A vss shield separates the bar heads from the long tracks under the row. The comparator core holds, from the bottom, the hv tail switch, the tail mirror row, the input pair as a cross-quad (AABB over BBAA), and the PMOS loads in two rows inside one NWell. One mirror about its vertical centre line swaps side A and side B everywhere, so outa and outb are mirror-image routes. The bias, the core and the output stage are stacked on that centre line beside the divider, so en reaches the bias and the core on one straight Metal3 line and outa and outb rise to the output stage's two mirrors as mirror images. The overvoltage core and its output stage are stacked above them on the same line, both mirrored left to right, so the overvoltage tap reaches the core's inn from the divider side and vref reaches its inp from the right. Each tap runs to its core on Metal2 between two vss shields, and ov_on, ov_off and nbias rise to the overvoltage stack on the right. The level shifter sits in the divider's empty right end, in an NWell of its own on vddio. Every block has a p+ substrate-tie ring, and Metal1 straps join the rings.
 
 Device sizes come from the gm/ID and delay tables in `sizing/tables`, which `sizing/gmid.py` and `sizing/delay.py` build from ngspice sweeps of the kit's devices at the three corners. `python3 -m sizing.lookup` interpolates them, and `python3 -m sizing.run benches/blocks/NAME.sp --corner CORNER` runs a block's own testbench outside signoff.
 

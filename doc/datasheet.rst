@@ -12,10 +12,11 @@ open, the bias is clamped and the flag is asserted.
 
 In window mode (``ov_en`` high) a second comparator, a copy of the first with
 its inputs exchanged, watches a second tap of the same string (23/132) and
-pulls ``ov_n`` low while VDDIO is above 3.484 V. ``ov_n`` is asserted only by
-a measured overvoltage, so you can wire it to a protective shutdown: it is
-high while the monitor or window mode is off, and a mode change never pulses
-it.
+pulls ``ov_n`` low while VDDIO is above 3.484 V. ``ov_n`` is high while the
+monitor or window mode is off. At the slow process corner at 125 C with
+``vdd`` at 1.08 V, ``ov_n`` pulses low when ``en`` rises with ``ov_en`` high,
+although VDDIO is inside the window, so your logic must ignore ``ov_n`` for a
+short time after ``en`` rises.
 
 Block diagram
 -------------
@@ -825,10 +826,11 @@ own rising trip 113 to 155 ns. Count on the 2 us only with VDDIO at least
 once on the extracted IP at the three corners, gave at most 239, 172 and
 1717 ns, with ``ov_n`` high throughout.
 
-With VDDIO at 2.7 V the flag stays asserted, and so it does
-with VDDIO between the trips (2.91 V and 2.935 V), because the IP comes out
-of power-down with the flag asserted and releases it only above the rising
-trip. When ``en`` falls, ``bor_n`` is pulled low through the NAND and the
+With VDDIO at 2.7 V the flag stays asserted. Inside the band the flag can
+come up in either state. It stayed asserted at 2.91 V and 2.935 V on the
+extracted IP at the three corners, and was released at slow_cold with VDDIO
+at 2.9565 V, about 1 mV at the comparator input below the rising trip (a run
+of the extracted IP outside CI). When ``en`` falls, ``bor_n`` is pulled low through the NAND and the
 output inverter within 2.9 to 6.8 ns.
 
 Brown-out, with ``vdd`` present and ``en`` high::
@@ -866,9 +868,16 @@ Window mode, with ``en`` and ``ov_en`` high::
 ``V_OR`` is the rising overvoltage trip (3.460 to 3.511 V over the corners and
 mismatch), and ``V_OF`` lies below it by 66 to 95 mV. ``t_ov`` is 88 to
 105 ns for a step to 114.8 mV above ``V_OR``, and ``t_ovrel`` is 86 to 108 ns
-for a step to 114.8 mV below ``V_OF``. ``bor_n`` does not move. When
-``ov_en`` rises or falls with VDDIO inside the window, or ``en`` rises with
-``ov_en`` high, neither flag dips by more than 1.1 mV. When ``ov_en`` rises
+for a step to 114.8 mV below ``V_OF``. ``bor_n`` does not move. At
+typical, slow_cold and fast_hot, when ``ov_en`` rises or falls with VDDIO
+inside the window (3.3 V), or ``en`` rises with ``ov_en`` high, neither flag
+dips by more than 1.1 mV. At the slow process corner at 125 C with ``vdd`` at
+1.08 V, which lies inside the operating conditions, ``en`` rising with
+``ov_en`` high pulls ``ov_n`` from 1.08 V down to 0.22 V, below ``vdd``/2 for
+about 31 ns starting about 70 ns after ``en``, and ``ov_en`` rising with
+``en`` high dips it by 0.12 V (the modes testbench at ss, 1.08 V and 125 C
+with typical resistors and capacitors, run once on the extracted IP outside
+CI). When ``ov_en`` rises
 during an overvoltage, ``ov_n`` falls once, 71 to 91 ns later, and when ``en``
 rises with ``ov_en`` high, 126 to 149 ns later. When ``ov_en`` falls during an
 overvoltage, ``ov_n`` rises within 10 ns.
@@ -1057,12 +1066,13 @@ card they are ``vref`` minus the overvoltage tap):
      - 62.5 fF
 
 The brown-out card holds its state at the asserted side while ``en`` is low,
-so it comes out of power-down with the flag asserted, as the transistors do.
+so it comes out of power-down with the flag asserted.
 The overvoltage card holds its state at the released side while ``ov_on`` is
 low, and the model bench checks that its ``ov_n`` stays high with ``en`` low
 and with ``ov_en`` low (``ov_off_flag_v``, 0.3 uV at most). Enabled with
 VDDIO between the brown-out trips, the model keeps the flag asserted at every
-corner, as the transistors do (``band_flag_v``, own row). The flag is the
+corner (``band_flag_v``, own row). The transistors do so at 2.91 V and
+2.935 V. The flag is the
 state through a steep output stage, ``vdd/2 (1 + tanh(gain x) / tanh(gain))``
 with ``gain`` 4, so it crosses ``vdd``/2 where the state does and a state that
 turns back before the trip barely moves it.
@@ -1205,7 +1215,7 @@ figures.
 
 In that run the model still released the flag when ``en`` rose with VDDIO
 between the trips, so the sequence did not count those checks. The
-transistors keep the flag asserted in that case at every corner (the row on
+transistors keep the flag asserted at 2.91 V and 2.935 V at every corner (the row on
 the enable testbench above), and the model now starts asserted.
 
 Logic

@@ -9,7 +9,7 @@ the model and the datasheet added R10 to R14. A run of the first release as
 built added R15 to R19 and R24, and a reading of the plan for the drawn IP and
 the window monitor added R20 to R23 and the notes at the end. A run of release
 2 as built added R25 to R30, a reading of the plan for release 3 added R31
-to R35, and a run of release 3a as built added R36. R34 belongs to the
+to R35, and runs of release 3a as built added R36 and R37. R34 belongs to the
 hysteresis flattening, which is not built. Figures named
 here come from the CI run listed in the README unless a row names another run.
 
@@ -376,6 +376,12 @@ here come from the CI run listed in the README unless a row names another run.
      - Missed the enable row
      - An hv NMOS clamps the top too.
      - ``reenable_time`` row
+   * - R37
+     - At ss, 1.08 V, 125 C, en rising with ov_en high pulled ov_n to 0.22 V
+       for 31 ns.
+     - Misleads a user of ov_n
+     - Datasheet: ignore ov_n briefly after en rises; stage unchanged.
+     - A modes run at that crossing, outside CI
 
 Notes of the release-2 review
 -----------------------------

@@ -625,6 +625,34 @@ slow_cold and fast_hot, and the IP after it 1.2779, 1.3398 and 1.3831 V (runs
 ``st`` of both). Each peak is still an ``en`` edge, the typical one at
 ``en`` falling in the brown-out NAND's stack.
 
+Datasheet claims on enabling inside the band and on ov_n pulses
+---------------------------------------------------------------
+
+The datasheet said that the flag stays asserted when ``en`` rises with VDDIO
+anywhere between the trips, because the IP comes out of power-down asserted
+and releases only above the rising trip. The latch in fact resolves on the tap
+against the middle of the band, moved by the tap's error at ``en``. On the
+extracted IP at slow_cold, with VDDIO at 2.9565 V (about 1 mV at the
+comparator input below the rising trip), ``bor_n`` was released after ``en``
+rose from a long power-down, while at typical and fast_hot it stayed asserted
+(run ``bandedge``). The enable_band row at 2.91 V and 2.935 V holds, and the
+datasheet, the model's comment and the row's reason now say only that.
+
+The datasheet also said that ``ov_n`` could be wired to a protective shutdown
+because a mode change never pulses it. At ss, ``vdd`` 1.08 V and 125 C with
+typical resistors and capacitors, inside the operating conditions, the modes
+bench on the extracted IP read 0.857 V: with ``ov_en`` high and VDDIO at
+3.3 V, ``en`` rising pulled ``ov_n`` to 0.22 V, below ``vdd``/2 for 31 ns,
+and ``ov_en`` rising with ``en`` high dipped it by 0.12 V (run
+``modes_sshl``). Before ``en`` rises, the overvoltage stage's foot leaks up
+to 1.02 V and ``mirn`` sits at 1.05 V, because the gate of XMCM (``balance``,
+at ``vdd``) is then within a threshold of its source on the foot. When
+``ov_on`` closes XMNS, XMNP sees ``mirn``'s held gate and pulls ``cmp`` to
+0.43 V before the load currents exist. At fast_hot the foot rests at 0.72 V
+with ``mirn`` on it, and ``cmp`` stays above 1.03 V (run ``foot``). The
+stage is unchanged, and the datasheet withdraws both claims and tells you to
+ignore ``ov_n`` for a short time after ``en`` rises.
+
 Testbench and script faults met on the way
 ------------------------------------------
 

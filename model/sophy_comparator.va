@@ -44,9 +44,9 @@ module sophy_comparator_va(inp, inn, en, flag, vdd, vss);
         // The rate grows with the overdrive and saturates above vknee, as the core's regeneration
         // does, so a few millivolts for tens of nanoseconds move the state only a little. |s| is
         // rounded by vsmooth to keep the state's equation regular where s crosses zero.
-        // The brown-out transistors come out of power-down with the flag asserted, so a release
-        // inside the band has to wait for the rising trip here too. The overvoltage card holds
-        // +1, so window mode always starts released and an overvoltage gives one asserting edge.
+        // The brown-out card holds -1, so the model comes out of power-down asserted and a release
+        // inside the band has to wait for its rising trip. The overvoltage card holds +1, so
+        // window mode always starts released and an overvoltage gives one asserting edge.
         tau = delay / ln(2);
         enabled = 0.5 * (1 + tanh((V(en, vss) - V(vdd, vss) / 2) / 20m));
         overdrive = V(inp, inn) - midpoint + feedback * V(state);

@@ -2,8 +2,8 @@
 
 PYTHON ?= python3
 CONFIGS := signoff/sophy.toml signoff/sophy_core.toml
-BENCHES := trip response power enable powerup ripple taprange stress function references ov_trip ov_response \
-	ov_taprange window_trip modes window_function model
+BENCHES := trip response power enable reenable powerup ripple taprange stress function references ov_trip \
+	ov_response ov_taprange window_trip modes window_function model
 JOBS ?= $(shell nproc)
 BLOCKS := sophy_comparator sophy_divider sophy_level_shifter sophy_bias sophy_output sophy_ov_output
 SIGNOFF_VALUES ?= build/signoff/sophy/spec/values.csv

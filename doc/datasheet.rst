@@ -262,15 +262,15 @@ typical corner, which for the trip is the mean of its 30 samples.
      - Specification
      - Source and run
    * - Falling VDDIO trip, mean ± 3 sigma of 30 samples
-     - 2.871 V (fast_hot)
+     - 2.869 V (fast_hot)
      - 2.898 V
-     - 2.926 V (slow_cold)
+     - 2.928 V (slow_cold)
      - 2.842 to 2.958 V
      - extracted IP, CI 2026-12-26
    * - Sigma of the falling trip over mismatch, at VDDIO
-     - 7.02 mV (slow_cold)
-     - 7.09 mV
-     - 7.16 mV (fast_hot)
+     - 7.72 mV (slow_cold)
+     - 7.78 mV
+     - 7.86 mV (fast_hot)
      - not judged
      - extracted IP, CI 2026-12-26
    * - Hysteresis width at the comparator input
@@ -287,7 +287,7 @@ typical corner, which for the trip is the mean of its 30 samples.
      - from the row above
    * - Mismatch sigma of the hysteresis midpoint, 30 samples
      - not judged
-     - 1.28 mV
+     - 1.32 mV
      - not judged
      - 2.0 mV or less (stretch 1.5 mV, met)
      - extracted IP, CI 2026-12-26
@@ -314,7 +314,7 @@ typical corner, which for the trip is the mean of its 30 samples.
      - not judged
      - 21.8 nA (fast_hot)
      - 18 nA or less (own row, not met)
-     - extracted IP, ``a5_ext_pd`` (see Power-down)
+     - extracted IP, ``chk1`` (see Power-down)
    * - ``bor_n`` correct after ``en`` rises from a long power-down, VDDIO at the corner's level (3.3 V or 3.6 V)
      - 80.0 ns (fast_hot)
      - 106.2 ns
@@ -376,9 +376,9 @@ typical corner, which for the trip is the mean of its 30 samples.
      - 1.32 V or less
      - extracted IP, CI 2026-12-26
    * - Highest voltage across one sg13_lv device during the ``en`` and ``ov_en`` edges
-     - 1.272 V
-     - 1.272 V
-     - 1.383 V (fast_hot), 1.342 V (slow_cold)
+     - 1.278 V
+     - 1.278 V
+     - 1.383 V (fast_hot), 1.340 V (slow_cold)
      - 1.32 V or less (own row, not met at slow_cold and fast_hot)
      - extracted IP, CI 2026-12-26
    * - Wrong flag states over the mission profile (power-up, dip to 2.7 V, enable cycle, power-down)
@@ -394,8 +394,8 @@ typical corner, which for the trip is the mean of its 30 samples.
      - not judged
      - drawn layout, CI 2026-12-26
 
-The mismatch sigma of the midpoint is taken at the tap, where 1.28 mV is
-6.3 mV at VDDIO, so most of the 7.09 mV trip sigma comes from the comparator.
+The mismatch sigma of the midpoint is taken at the tap, where 1.32 mV is
+6.5 mV at VDDIO, so most of the 7.78 mV trip sigma comes from the comparator.
 The rest comes from the divider, whose 132 shorter units carry more contact
 resistance and mismatch than the 44 units of the first release (6.29 mV).
 The stretch width of 12 to 16 mV is missed at slow_cold (11.47 mV) and at
@@ -418,15 +418,15 @@ run, in window mode, on the extracted IP:
      - Limit
      - Source and run
    * - Rising overvoltage VDDIO trip, mean ± 3 sigma of 30 samples
-     - 3.460 V (slow_cold)
+     - 3.458 V (slow_cold)
      - 3.486 V
-     - 3.511 V (fast_hot)
+     - 3.513 V (fast_hot)
      - 3.415 to 3.554 V
      - extracted IP, CI 2026-12-26
    * - Sigma of the rising overvoltage trip over mismatch, at VDDIO
-     - 6.10 mV (slow_cold)
-     - 6.11 mV
-     - 6.20 mV (fast_hot)
+     - 6.77 mV (slow_cold)
+     - 6.85 mV
+     - 6.90 mV (fast_hot)
      - not judged
      - extracted IP, CI 2026-12-26
    * - Overvoltage hysteresis width at its comparator input
@@ -464,7 +464,7 @@ run, in window mode, on the extracted IP:
      - not judged
      - 23.8 nA (fast_hot)
      - not judged
-     - extracted IP, ``a5_ext_pd`` (see Power-down)
+     - extracted IP, ``chk1`` (see Power-down)
    * - Largest dip of either flag at the ``ov_en`` edges (VDDIO 3.3 V) and when ``en`` rises with ``ov_en`` high
      - 0.7 mV (slow_cold)
      - 0.9 mV
@@ -484,9 +484,9 @@ run, in window mode, on the extracted IP:
      - 0 us
      - block extractions, CI 2026-12-26
    * - Brown-out falling trip in window mode against brown-out mode, at VDDIO
-     - 0.00013 mV (slow_cold)
+     - 0.00014 mV (typical)
      - 0.00014 mV
-     - 0.0019 mV (fast_hot)
+     - 0.0018 mV (fast_hot)
      - 1 mV or less
      - extracted IP, CI 2026-12-26
    * - Wrong states of either flag over the window-mode mission profile
@@ -517,7 +517,7 @@ nanoseconds, before the tail current has started. The input pair's drain
 junctions see 1.383 V at fast_hot. When ``en`` falls with the flag released
 at slow_cold, ``en`` turns the NAND's upper device off before the clamp pulls
 ``cmp`` low, and the floating stack node between them is pulled 0.26 V below
-ground (1.342 V). This is an open item of the design.
+ground (1.340 V). This is an open item of the design.
 
 Each drawn block, and the whole IP, was also checked on its own in the CI run
 of 2026-12-26 (``signoff run signoff/sophy_core.toml``). Every cell passes
@@ -760,7 +760,7 @@ The power bench prints the power-down current of each supply and their sum
 (``pd_na``, and ``window_pd_na`` with ``ov_en`` high). The table gives them at
 125 C (fast_hot: ff, ``vdd`` 1.32 V, VDDIO 3.6 V) from ``signoff sim
 signoff/sophy.toml power --corner fast_hot --samples 0`` on the extracted
-IP as built (run ``fb_ff``).
+IP as built (run ``chk1``).
 
 .. list-table::
    :header-rows: 1
@@ -844,7 +844,7 @@ Brown-out, with ``vdd`` present and ``en`` high::
                          |<--->|                       |<--->|
                           t_resp                        t_rel
 
-``V_F`` is the falling trip (2.871 to 2.926 V over the corners and
+``V_F`` is the falling trip (2.869 to 2.928 V over the corners and
 mismatch). ``V_R`` lies above it by the hysteresis at VDDIO (56 to 81 mV).
 ``t_resp`` is the response row, 75 to 87 ns for a step to 98 mV below
 ``V_F``, and ``t_rel`` is 87 to 111 ns for a step to 98 mV above ``V_R``.
@@ -865,7 +865,7 @@ Window mode, with ``en`` and ``ov_en`` high::
                            t_ov                    t_ovrel
     bor_n  ------------------------------------------------------------------
 
-``V_OR`` is the rising overvoltage trip (3.460 to 3.511 V over the corners and
+``V_OR`` is the rising overvoltage trip (3.458 to 3.513 V over the corners and
 mismatch), and ``V_OF`` lies below it by 66 to 95 mV. ``t_ov`` is 88 to
 105 ns for a step to 114.8 mV above ``V_OR``, and ``t_ovrel`` is 86 to 108 ns
 for a step to 114.8 mV below ``V_OF``. ``bor_n`` does not move. At

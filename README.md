@@ -32,9 +32,9 @@ Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on a clea
 
 | Row | Limit | Typical | Worst of three corners | Source |
 |---|---|---|---|---|
-| Falling VDDIO trip, mean ± 3 sigma of 30 mismatch samples | 2.842 to 2.958 V | 2.876 to 2.919 V | 2.871 V (fast_hot) to 2.926 V (slow_cold) | extracted IP |
+| Falling VDDIO trip, mean ± 3 sigma of 30 mismatch samples | 2.842 to 2.958 V | 2.875 to 2.921 V | 2.869 V (fast_hot) to 2.928 V (slow_cold) | extracted IP |
 | Hysteresis width at the comparator input | 8 to 20 mV | 14.29 mV | 11.47 mV (slow_cold), 16.52 mV (fast_hot) | extracted IP |
-| Midpoint mismatch sigma, 30 samples | 2.0 mV or less | 1.28 mV | typical only | extracted IP |
+| Midpoint mismatch sigma, 30 samples | 2.0 mV or less | 1.32 mV | typical only | extracted IP |
 | Response into 2 pF, 20 mV past the falling threshold | 300 ns or less | 83 ns | 87 ns (fast_hot) | extracted IP |
 | Total power at 3.3 V and 1.2 V | 20 uW or less | 10.5 uW | typical only | extracted IP |
 | Flag correct after enable from a long power-down, VDDIO at the corner's level | 2 us or less | 106 ns | 122 ns (slow_cold) | extracted IP |
@@ -46,7 +46,7 @@ Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on a clea
 | Flag edges on a rippled down-up ramp | exactly 2 | 2 | 2 | extracted IP |
 | Wrong flag time over a 0 to 0.75 V tap sweep | 0 us | 0 us | 0 us | extracted blocks |
 | Highest voltage across sg13_lv devices, settled states | 1.32 V or less | 1.32 V | 1.32 V | extracted IP |
-| Highest voltage across one sg13_lv device during the en and ov_en edges (own row) | 1.32 V or less | 1.272 V | 1.342 V (slow_cold), 1.383 V (fast_hot), **not met** | extracted IP |
+| Highest voltage across one sg13_lv device during the en and ov_en edges (own row) | 1.32 V or less | 1.278 V | 1.340 V (slow_cold), 1.383 V (fast_hot), **not met** | extracted IP |
 | Wrong flag states over the mission profile | 0 | 0 | 0 | extracted IP |
 | Power-down current at 125 C (datasheet figure) | 18 nA or less (own row) | | 21.8 nA (fast_hot), **not met** | extracted IP |
 | Behavioural model's falling trip against the transistors | 1.0 mV or less | 0.002 mV | 0.004 mV (fast_hot) | model against extracted blocks |
@@ -58,14 +58,14 @@ The window monitor's rows are the project's own, and every one is met at every c
 
 | Row | Limit | Typical | Worst of three corners | Source |
 |---|---|---|---|---|
-| Rising overvoltage trip, mean ± 3 sigma of 30 mismatch samples | 3.415 to 3.554 V | 3.468 to 3.505 V | 3.460 V (slow_cold) to 3.511 V (fast_hot) | extracted IP |
+| Rising overvoltage trip, mean ± 3 sigma of 30 mismatch samples | 3.415 to 3.554 V | 3.466 to 3.507 V | 3.458 V (slow_cold) to 3.513 V (fast_hot) | extracted IP |
 | Overvoltage hysteresis width at its comparator input | 8 to 20 mV | 14.32 mV | 11.47 mV (slow_cold), 16.57 mV (fast_hot) | extracted IP |
 | Overvoltage response into 2 pF, 20 mV past the rising threshold | 300 ns or less | 97 ns | 105 ns (fast_hot) | extracted IP |
 | Total power in window mode, both comparators on | 20 uW or less | 13.0 uW | typical only | extracted IP |
 | Largest glitch on either flag at ov_en edges (3.3 V) and at en rising with ov_en high | 0.1 V or less | 0.9 mV | 1.1 mV (fast_hot) | extracted IP |
 | ov_n edges when enabled during an overvoltage (3.6 V) | exactly 1 | 1 | 1 | extracted IP |
 | Wrong ov_n time over a 0 to 0.75 V overvoltage tap sweep | 0 us | 0 us | 0 us | extracted blocks |
-| Brown-out trip in window mode against brown-out mode | 1 mV or less | 0.0001 mV | 0.0019 mV (fast_hot) | extracted IP |
+| Brown-out trip in window mode against brown-out mode | 1 mV or less | 0.0001 mV | 0.0018 mV (fast_hot) | extracted IP |
 | Wrong states of either flag over the window-mode mission profile | 0 | 0 | 0 | extracted IP |
 | Behavioural model's rising overvoltage trip against the transistors | 1.0 mV or less | 0.003 mV | 0.004 mV (fast_hot) | model against extracted blocks |
 
@@ -81,9 +81,9 @@ The drawn blocks and the whole IP are checked in `signoff/sophy_core.toml`. Ever
 | sophy_ov_output | both ov_n edges into 2 pF; lowest ov_n below vdd as ov_on rises | 50 ns or less; 0.1 V or less | 27.6 to 33.1 ns; 9 uV | 140 um² (19.12 x 7.30 um) |
 | sophy | wrong flag states over the mission profile; outa and outb wiring of both cores, routes included | 0; 2 % | 0; 0.50 % worst of both cores, routes included | 18193 um² (196.87 x 92.41 um) |
 
-The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.47 mV) and at fast_hot (16.52 mV), because the width follows absolute temperature and its ratio between the two corners (about 1.44) is larger than 16/12. Three changes of the load that were tried are recorded in the failure notes. The stretch row for an offset sigma of 1.5 mV is met (1.28 mV).
+The stretch row for a width of 12 to 16 mV is missed at slow_cold (11.47 mV) and at fast_hot (16.52 mV), because the width follows absolute temperature and its ratio between the two corners (about 1.44) is larger than 16/12. Three changes of the load that were tried are recorded in the failure notes. The stretch row for an offset sigma of 1.5 mV is met (1.32 mV).
 
-The row on the peak across one sg13_lv device during the en and ov_en edges is the project's own, and it is met at typical (1.272 V) but not at slow_cold (1.342 V) or fast_hot (1.383 V). When en rises, the divider's top switch closes and the tap steps by about 0.7 V within 2 ns. The gate-drain capacitance of the input pair then lifts outa (and ov_outb in window mode) about 80 mV above vdd, because the load clamps have just released and the tail current has not started yet, so the input pair's drain junctions see 1.383 V for a few nanoseconds at fast_hot. At slow_cold, when en falls with the flag released, en turns the NAND's upper device off before enb clamps cmp and turns the lower one off, so the stack node between them floats and is pulled 0.25 V below ground. en now drives the upper device because, on the lower one, it undershot the stack node at every en falling edge. A trial that released the clamps 30 ns later was not enough, because the tap edge is faster than a clamp can absorb. An enable sequence driven from the bias current (a Miller ramp on the top switch, preset and late clamps, a delayed NAND enable) was tried on the schematic. It reached 1.3221 V at fast_hot, but it released the flag inside the hysteresis band at slow_cold and was never drawn, so the IP keeps this enable, and the failure notes keep the attempt. The settled states, which the specification's 1.32 V row judges, stay at the supply. The open item and its figures stand in `signoff/pending`.
+The row on the peak across one sg13_lv device during the en and ov_en edges is the project's own, and it is met at typical (1.278 V) but not at slow_cold (1.340 V) or fast_hot (1.383 V). When en rises, the divider's top switch closes and the tap steps by about 0.7 V within 2 ns. The gate-drain capacitance of the input pair then lifts outa (and ov_outb in window mode) about 80 mV above vdd, because the load clamps have just released and the tail current has not started yet, so the input pair's drain junctions see 1.383 V for a few nanoseconds at fast_hot. At slow_cold, when en falls with the flag released, en turns the NAND's upper device off before enb clamps cmp and turns the lower one off, so the stack node between them floats and is pulled 0.25 V below ground. en now drives the upper device because, on the lower one, it undershot the stack node at every en falling edge. A trial that released the clamps 30 ns later was not enough, because the tap edge is faster than a clamp can absorb. An enable sequence driven from the bias current (a Miller ramp on the top switch, preset and late clamps, a delayed NAND enable) was tried on the schematic. It reached 1.3221 V at fast_hot, but it released the flag inside the hysteresis band at slow_cold and was never drawn, so the IP keeps this enable, and the failure notes keep the attempt. The settled states, which the specification's 1.32 V row judges, stay at the supply. The open item and its figures stand in `signoff/pending`.
 
 Every block testbench of the brown-out monitor was run once, outside CI, at the five crossings of the specification's ranges that the three corners leave out, and the trip row ran with its 30 samples at each of them on the extracted IP of the first drawn release (one tap). All 30 runs passed, with trip windows from 2.872 to 2.922 V, and the table is in `doc/crossings.rst`. The crossings were not run again on the window monitor, and `make crossings` does not judge the overvoltage figures.
 
@@ -129,7 +129,7 @@ Other targets are used while designing:
 
 `signoff sim signoff/sophy.toml references --corner typical,slow_cold,fast_hot` runs the testbench that shows the flag with the reference or the bias missing. No row judges it, so `signoff run` leaves it out, and the datasheet gives its figures.
 
-`.ci/run` installs the system packages it uses and passes with an empty `HOME`. The CI run of 2026-12-26, on a clean clone of commit 9c05aa4, took 13 min 59 s of wall time on 8 cores: 507 pytest tests passed, the rows of `signoff/sophy.toml` took 633 s and its faults 144 s, and the tables above come from it. Every whole-IP run uses ngspice's KLU solver, because the extracted divider's bar-to-bar coupling made Sparse 1.3 about seven times slower (see the failure notes). `make sim` runs its 17 benches in one `signoff sim` call, one ngspice thread a run on every core, and prints each bench's figures as it finishes; on a fresh clone with 8 cores it took 7 min 34 s, set-up included. The commits after that run change only the README, the datasheet and the wording of `signoff/pending`.
+`.ci/run` installs the system packages it uses and passes with an empty `HOME`. The CI run of 2026-12-26, on a clean clone of commit 475878e, took 15 min 35 s of wall time on 8 cores: 516 pytest tests passed, the rows of `signoff/sophy.toml` took 697 s and its faults 161 s, and the tables above come from it. Every whole-IP run uses ngspice's KLU solver, because the extracted divider's bar-to-bar coupling made Sparse 1.3 about seven times slower (see the failure notes). `make sim` runs its 18 benches in one `signoff sim` call, one ngspice thread a run on every core, and prints each bench's figures as it finishes; on a fresh clone with 8 cores it took 7 min 34 s, set-up included, before the reenable testbench joined it, which takes about one minute of one core at the typical corner. The commits after that run change only the README, the datasheet, the wording of `signoff/pending` and the benches that `make sim` runs.
 
 Five planted faults in `tests/faults/`, in seven fault entries, are applied by signoff's fault check to a copy of the project and must each fail a check that passes without it:
 

@@ -830,8 +830,8 @@ With VDDIO at 2.7 V the flag stays asserted. Inside the band the flag can
 come up in either state. It stayed asserted at 2.91 V and 2.935 V on the
 extracted IP at the three corners, and was released at slow_cold with VDDIO
 at 2.9565 V, about 1 mV at the comparator input below the rising trip (a run
-of the extracted IP outside CI). When ``en`` falls, ``bor_n`` is pulled low through the NAND and the
-output inverter within 2.9 to 6.8 ns.
+of the extracted IP outside CI). When ``en`` falls, ``bor_n`` is pulled low
+through the NAND and the output inverter within 2.9 to 6.8 ns.
 
 Brown-out, with ``vdd`` present and ``en`` high::
 

@@ -597,7 +597,7 @@ An hv NMOS of 4/0.45 um (XMT) now clamps the top to vss on ``enb`` beside the
 tap clamp. The top falls to 10 % within 25 ns of ``en`` (extracted IP,
 slow_cold, VDDIO 3.6 V, run ``topfall``), so the capacitors empty in the
 string's ratio and the taps land on it at the next enable. The worst release
-over the four power-downs and both levels fell to 195, 160 and 1688 ns at
+over the first enable, the four power-downs and both levels fell to 195, 160 and 1688 ns at
 typical, slow_cold and fast_hot on the extracted IP (run ``re_ext``), and it
 is now the ``reenable_time`` row. The 1688 ns at fast_hot is the first enable
 at 3.0 V, which read 1697 ns before the change. There the divider's compensation
